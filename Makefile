@@ -1,0 +1,59 @@
+# Junction mux slices
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC ?= magic
+SIGNOFF ?= signoff
+
+CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1
+GDS := $(CELLS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+CDL_OK := $(CELLS:%=build/cdl/%.ok)
+
+export PDK_ROOT PDK
+
+.PHONY: all cells lef check-cdl test signoff tests clean
+
+all: cells build/lef/jms.lef check-cdl
+
+cells: $(GDS)
+
+# layout: one Magic run per cell writes GDS, the cell LEF and a .mag
+define layout_rule
+build/gds/$(1).gds: cells/$(1)/$(1).tcl frame/frame.tcl frame/run.tcl $$(wildcard cells/*/mux2.tcl)
+	@test -f "$$(MAGICRC)" || { echo "error: Magic rcfile $$(MAGICRC) not found (check PDK_ROOT)"; exit 1; }
+	@mkdir -p build/gds build/log
+	@echo "layout $(1)"
+	@JMS_SCRIPT=cells/$(1)/$(1).tcl $$(MAGIC) -dnull -noconsole -rcfile $$(MAGICRC) frame/run.tcl </dev/null >build/log/$(1).magic.log 2>&1 \
+	    || { grep -h "^error" build/log/$(1).magic.log; echo "error: layout script cells/$(1)/$(1).tcl failed, see build/log/$(1).magic.log"; exit 1; }
+	@test -f $$@ || { echo "error: layout script cells/$(1)/$(1).tcl wrote no $$@"; exit 1; }
+
+build/cdl/$(1).ok: cells/$(1)/$(1).cdl frame/check_cdl.tcl
+	@mkdir -p build/cdl
+	@tclsh frame/check_cdl.tcl $(1) cells/$(1)/$(1).cdl && touch $$@
+
+cells/$(1)/$(1).tcl:
+	@echo "error: layout script $$@ not found"; exit 1
+
+cells/$(1)/$(1).cdl:
+	@echo "error: schematic $$@ not found"; exit 1
+endef
+$(foreach cell,$(CELLS),$(eval $(call layout_rule,$(cell))))
+
+build/lef/%.lef: build/gds/%.gds ;
+
+build/lef/jms.lef: $(GDS) frame/merge_lef.tcl
+	@tclsh frame/merge_lef.tcl $@ $(CELL_LEF)
+
+# committed abstract, refreshed by hand after a layout change
+lef: build/lef/jms.lef
+	cp build/lef/jms.lef lef/jms.lef
+
+check-cdl: $(CDL_OK)
+
+test: all
+	@tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,256 @@
+Design review
+=============
+
+The plan of the library was given, with the requirements and nothing else,
+to three reviewers who had no part in writing it. One looked at ordinary
+operation, one at limits, errors and mode changes, and one at the budgets.
+Concrete cases were worked, and only faults that could be shown with a
+circuit or a number were reported. The plan was then fixed, and findings 12
+and 13 came up while that was done. No fault was found in the polarity of the
+carry-select path, the frame's site, rails and NWell against the kit, the
+slice's track budget, the tie distance of a 35 um bit row or the case counts
+of the model tests.
+
+A second review read the plan and the specification and worked five more
+cases by hand, without simulation. Every one of them concerns a part that is
+not built yet, so each stays open with the rule that the part must meet and a
+row in signoff/pending. The second review gave no severities, and none is
+assigned before the cases are simulated.
+
+The tables give, for each finding, the failing case, its severity, the fix in
+the architecture, the test or run that covers it and whether that test or run
+exists in this repository. At present only ``signoff run signoff/jms.toml``
+exists, for jms_mux2_1, jms_mux2_2 and jms_tap_1, with drc, abutment (against
+the kit's neighbours in every flip and across shared rails), lvs, pex, lef,
+original, logic and rebuilt. Every test or run marked "not built yet" stands
+in signoff/pending, where you will also find the rows named for the open
+cases.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Magic grows pSD around p diffusion, and a PMOS set back from the side
+       edge left its pSD 0.155 um inside it. Beside a kit cell, whose pSD
+       reaches 0.07 um past its edge, the gap is 0.09 um against pSD.b.
+     - high
+     - PMOS diffusion lies within 0.11 um of a side edge or at least 0.56 um
+       from it (architecture, Slice frame).
+     - Abutment with the kit's neighbours, and DRC of the routed block
+     - Abutment exists. Routed block not built yet.
+   * - 2
+     - Each bus bit has two three-state drivers, and Yosys stops on
+       conflicting drivers at ``check -assert``, so the block flow makes no
+       routed block.
+     - high
+     - The control logic is synthesised alone and the flow reads a
+       structural top netlist through SYNTH_NETLIST_FILES.
+     - Block flow reaching its final database in CI, and ``routed``
+     - not built yet
+   * - 3
+     - The block placed loose cells, so no tool read the slice's straps, bus
+       or LEF. The platform's tracks miss the frame's grid, and the slice
+       height ignored the driver row.
+     - high
+     - jms_slice8 is a macro with its own power grid and the block's own
+       track script. The driver row is row 8 at the top, and the slice is
+       34.02 um high.
+     - ``routed`` with the macro, and DRC and LVS of the slice as a
+       ``row = false`` cell
+     - not built yet
+   * - 4
+     - A complementary pair wired to one sense would pass the model test,
+       OpenSTA and routed LVS, while only half the mux switches on silicon.
+     - medium
+     - The Verilog models drive X when S equals S_N or EN equals EN_N.
+     - A fault tying S_N of one jms_csmux_2 to the wrong sense, which must
+       fail the reference-model test
+     - not built yet
+   * - 5
+     - Datasheets need bench figures from a finished sign-off run, so under
+       ``[[rebuilt]]`` they fail on a clean clone.
+     - medium
+     - Datasheets are made after sign-off from a named run and compared by a
+       project test.
+     - Project test that regenerates the datasheets
+     - not built yet
+   * - 6
+     - One deck for every slew, side state and corner gives 2,079 decks for
+       99 arcs, about 54 minutes on two cores against a 15-minute slot.
+       ngspice also used about 1.7 cores with one OpenMP thread.
+     - high
+     - Side states are scanned once per arc and corner, and tables are made
+       for the slowest only, with all slews in one deck. Thread use is
+       measured (architecture, Characterisation).
+     - Characterisation time printed by .ci/run
+     - not built yet
+   * - 7
+     - The CI slots used the whole 60 minutes with nothing for installs, and
+       a 1% bisection of toggle rate on the extracted slice needs about 108
+       transients of 19 s.
+     - high
+     - The budget keeps 10 minutes of margin. A toggle-rate bench runs at
+       most four transients a corner.
+     - Step times printed by .ci/run, and the benches' run counts
+     - not built yet
+   * - 8
+     - A kit ratio of 1.25 on the carry-select column was out of reach. The
+       best library column came to 1.23, select skew cut it further, and a
+       drive-4 enable buffer could not carry the column.
+     - high
+     - jms_enbuf_8 with X to X_N skew within 5 ps. The kit column is
+       sg13g2_buf_8 with eight sg13g2_mux2_1, the binding ratio is 1.1 and
+       1.4 a stretch. The column is benched at schematic level first.
+     - Rows csel_toggle, csel_kit_ratio and enbuf_skew, and the
+       schematic-level column bench
+     - not built yet
+   * - 9
+     - The 0.4 GHz bus anchor came from a Metal3 line. On the Metal5 line of
+       the bench sg13g2_ebufn_2 already reaches about 0.75 GHz, so the
+       0.8 GHz row asked little more than the kit.
+     - medium
+     - The kit reference is sg13g2_ebufn_4. bus_toggle is 1.4 GHz, with a
+       binding ratio of 1.1 and a stretch of 1.4.
+     - Rows bus_toggle and bus_kit_ratio
+     - not built yet
+   * - 10
+     - A disable edge leaves the output at its rail, so a 50% measure never
+       triggers and stops the run. An enable arc needs the output at the
+       opposite rail, which the operating point does not give.
+     - high
+     - Enable arcs start with the output held at the opposite rail. Disable
+       arcs are timed to a 10% departure against a stated pull resistor, and
+       one is checked by a second simulation.
+     - Arcs and Liberty of jms_tinv_2, jms_tinv_4 and jms_tbuf_2 in
+       ``signoff run``, and the disable-arc cross-check
+     - not built yet
+   * - 11
+     - The keeper's worst case is a fast keeper beside a slow driver, which
+       one deck cannot simulate because a corner applies to every device.
+       It was estimated at 450 ps against the 400 ps row.
+     - medium
+     - The mixed-corner claim is dropped. keeper_flip must hold at every
+       corner and in 30 mismatch samples at the typical corner.
+     - Row keeper_flip with its samples
+     - not built yet
+   * - 12
+     - The kit's cells carry tie diffusion 0.15 um either side of each rail's
+       centre line. A tapless NMOS at 0.105 um from the bottom edge would
+       overlap the tie of a kit cell in the row below.
+     - high
+     - Device diffusion stays within y = 0.36 to 1.44 um (NMOS) and 2.06 to
+       3.42 um (PMOS).
+     - Abutment across shared rails with the kit's neighbours, and DRC of the
+       routed block
+     - Abutment exists. Routed block not built yet.
+   * - 13
+     - The 1.1 GHz bus floor lay below what the kit's own sg13g2_ebufn_4
+       reaches on the same line.
+     - medium
+     - bus_toggle raised as in finding 9.
+     - Rows bus_toggle and bus_kit_ratio
+     - not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The ratio rows take one over twice the settling time, so delay ahead
+       of the output stage counts as lost rate. sg13g2_ebufn_4 has an
+       inverter that jms_tinv_4 lacks, and an equal output stage can show
+       1.11 where the true ratio is about 1.0.
+     - not rated
+     - Ratio rows come from a search for the highest frequency at which every
+       output half period reaches within 10% of each rail, for the library
+       and the kit circuit in the same deck.
+     - jms:review:case1_ratio_by_search
+     - open, not built yet
+   * - 2
+     - jms_mux4_1 selects the decimal-adjust correction, but the slice has no
+       pin to carry it to the adder in the control logic, and the left
+       edge's Metal3 tracks are all taken by data inputs.
+     - not rated
+     - Each jms_mux4_1 X leaves the slice on a Metal3 pin at the right edge,
+       in LEF, CDL and Verilog. The control logic adds the correction to A.
+     - jms:review:case2_mux4_output
+     - open, not built yet
+   * - 3
+     - Only a flip time judges the keeper, and a weaker keeper helps
+       bus_toggle. A keeper with broken feedback passes LVS and every row,
+       while the floating bus can drift to half supply within microseconds
+       at 125 C.
+     - not rated
+     - A hold bench at every corner with both drivers off, the bus started at
+       each rail and a stated disturbing current. The level must stay within
+       10% of the rail.
+     - jms:review:case3_keeper_hold
+     - open, not built yet
+   * - 4
+     - The decimal-adjust path has only a single-cell delay row. A weak S0 or
+       S1 driver on a strap loaded by eight jms_mux4_1 would leave that path
+       slow while every row passes.
+     - not rated
+     - A bench from the S0 and S1 driver inputs through the straps to all
+       eight jms_mux4_1 outputs, with a ratio against sg13g2_buf_8 driving
+       eight sg13g2_mux4_1.
+     - jms:review:case4_da_toggle
+     - open, not built yet
+   * - 5
+     - enbuf_skew is taken at one column's load. S and S_N see equal gates in
+       jms_csmux_2, but EN_N of the jms_tinv_4 column carries about 12 um
+       more gate than EN, an estimated 4 to 5 ps more skew at the slow
+       corner.
+     - not rated
+     - enbuf_skew is measured at the extracted loads of both the jms_csmux_2
+       and the jms_tinv_4 column, and the worst is reported.
+     - jms:review:case5_enbuf_both_columns
+     - open, not built yet
+
+Found while building the frame
+------------------------------
+
+This finding is derived from the rule text of the kit's DRC deck. No failing
+layout has shown it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A kit cell in the next row has tie diffusion 0.15 um past the shared
+       rail line with pSD to 0.18 um. With pSD.i (0.30 um around a PFET
+       gate), pSD.d1 (0.03 um from N+ Activ in NWell) and pSD.j (0.30 um
+       from an NFET gate), a channel can reach only y = 0.48 um at the
+       bottom and 3.30 um at the top, inside the diffusion limits.
+     - medium
+     - The frame keeps its diffusion limits and adds channel limits of 0.48
+       to 1.44 um (NMOS) and 2.06 to 3.30 um (PMOS). Every cell keeps its
+       transistors within them.
+     - Abutment across shared rails with the kit's neighbours
+     - exists
