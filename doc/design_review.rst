@@ -183,7 +183,7 @@ Second review
      - Ratio rows come from a search for the highest frequency at which every
        output half period reaches within 10% of each rail, for the library
        and the kit circuit in the same deck.
-     - jms:review:case1_ratio_by_search
+     - plan:review:case1_ratio_by_search
      - open, not built yet
    * - 2
      - jms_mux4_1 selects the decimal-adjust correction, but the slice has no
@@ -192,7 +192,7 @@ Second review
      - not rated
      - Each jms_mux4_1 X leaves the slice on a Metal3 pin at the right edge,
        in LEF, CDL and Verilog. The control logic adds the correction to A.
-     - jms:review:case2_mux4_output
+     - plan:review:case2_mux4_output
      - open, not built yet
    * - 3
      - Only a flip time judges the keeper, and a weaker keeper helps
@@ -203,7 +203,7 @@ Second review
      - A hold bench at every corner with both drivers off, the bus started at
        each rail and a stated disturbing current. The level must stay within
        10% of the rail.
-     - jms:review:case3_keeper_hold
+     - plan:review:case3_keeper_hold
      - open, not built yet
    * - 4
      - The decimal-adjust path has only a single-cell delay row. A weak S0 or
@@ -213,7 +213,7 @@ Second review
      - A bench from the S0 and S1 driver inputs through the straps to all
        eight jms_mux4_1 outputs, with a ratio against sg13g2_buf_8 driving
        eight sg13g2_mux4_1.
-     - jms:review:case4_da_toggle
+     - plan:review:case4_da_toggle
      - open, not built yet
    * - 5
      - enbuf_skew is taken at one column's load. S and S_N see equal gates in
@@ -223,7 +223,7 @@ Second review
      - not rated
      - enbuf_skew is measured at the extracted loads of both the jms_csmux_2
        and the jms_tinv_4 column, and the worst is reported.
-     - jms:review:case5_enbuf_both_columns
+     - plan:review:case5_enbuf_both_columns
      - open, not built yet
 
 Found while building the frame

@@ -119,7 +119,7 @@ proc arc_label {name} {
 proc measure_all {netlist rundir} {
     global corners cells here
     file mkdir $rundir
-    file copy -force [file join $here .spiceinit] [file join $rundir .spiceinit]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
     set decks {}
     foreach cell [dict keys $cells] {
         foreach corner [dict keys $corners] {
@@ -141,13 +141,14 @@ proc measure_all {netlist rundir} {
 # Print the delay table
 proc report {results} {
     set lines {}
-    lappend lines [format "%-12s %-5s %9s %9s %6s  %s" cell corner ours_ps kit_ps ratio "worst arc of ours"]
+    lappend lines [format "%-12s %-5s %9s %9s %6s  %-26s %s" cell corner ours_ps kit_ps ratio "worst arc of ours" "worst arc of kit"]
     dict for {key values} $results {
         lassign [split $key /] cell corner
         lassign [worst_arc $values o] ours oursName
         lassign [worst_arc $values k] kit kitName
-        lappend lines [format "%-12s %-5s %9.1f %9.1f %6.3f  %s" $cell $corner \
-            [expr {$ours * 1e12}] [expr {$kit * 1e12}] [expr {$ours / $kit}] [arc_label $oursName]]
+        lappend lines [format "%-12s %-5s %9.1f %9.1f %6.3f  %-26s %s" $cell $corner \
+            [expr {$ours * 1e12}] [expr {$kit * 1e12}] [expr {$ours / $kit}] \
+            [arc_label $oursName] [arc_label $kitName]]
     }
     return [join $lines \n]
 }

@@ -2,21 +2,19 @@
 
 source frame/frame.tcl
 
-frame::begin jms_tap_1 1
+# Two sites wide: between tapless cells the substrate tie's pSD stands alone
+# and needs the 0.25 um2 of pSD.k, which one site (0.19 um2) does not give.
+frame::begin jms_tap_1 2
 property LEFclass "CORE WELLTAP"
 
-# ties on both rails
+# ties on both rails, one contact a site
 set half $frame::tie_half
-set middle [expr {$frame::site_width / 2.0}]
-frame::rect nsd 0 [expr {$frame::height - $half}] $frame::site_width [expr {$frame::height + $half}]
-frame::contact nsc $middle $frame::height
-
-# Between tapless cells the substrate tie's pSD stands alone and must reach
-# the 0.25 um2 of pSD.k, so the tie runs 0.08 um past both side edges.  Kit
-# neighbours overlap it with their own tie, and tapless neighbours keep their
-# NMOS 0.21 um above it.
-set overhang 0.08
-frame::rect psd -$overhang -$half [expr {$frame::site_width + $overhang}] $half
-frame::contact psc $middle 0
+set width $frame::width
+frame::rect nsd 0 [expr {$frame::height - $half}] $width [expr {$frame::height + $half}]
+frame::rect psd 0 -$half $width $half
+for {set x [frame::vtrack 0]} {$x < $width} {set x [expr {$x + $frame::vtrack_pitch}]} {
+    frame::contact nsc $x $frame::height
+    frame::contact psc $x 0
+}
 
 frame::finish {VDD VSS}
