@@ -25,7 +25,7 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl frame/frame.tcl frame/run.tcl $$(wildcar
 	@test -f "$$(MAGICRC)" || { echo "error: Magic rcfile $$(MAGICRC) not found (check PDK_ROOT)"; exit 1; }
 	@mkdir -p build/gds build/log
 	@echo "layout $(1)"
-	@JMS_SCRIPT=cells/$(1)/$(1).tcl $$(MAGIC) -dnull -noconsole -rcfile $$(MAGICRC) frame/run.tcl </dev/null >build/log/$(1).magic.log 2>&1 \
+	@JMS_SCRIPT=cells/$(1)/$(1).tcl JMS_MAGICRC=$$(MAGICRC) $$(MAGIC) -dnull -noconsole -rcfile $$(MAGICRC) frame/run.tcl </dev/null >build/log/$(1).magic.log 2>&1 \
 	    || { grep -h "^error" build/log/$(1).magic.log; echo "error: layout script cells/$(1)/$(1).tcl failed, see build/log/$(1).magic.log"; exit 1; }
 	@test -f $$@ || { echo "error: layout script cells/$(1)/$(1).tcl wrote no $$@"; exit 1; }
 
@@ -52,7 +52,19 @@ lef: build/lef/jms.lef
 
 check-cdl: $(CDL_OK)
 
-test: all
+# sign-off, then the project's own tests; each step prints its time
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory all; \
+	    echo "step layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
+	    echo "step sign-off: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; tclsh tests/run.tcl || status=$$?; \
+	    echo "step tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: all
+	$(SIGNOFF) run signoff/jms.toml
+
+tests: all
 	@tclsh tests/run.tcl
 
 clean:

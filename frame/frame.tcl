@@ -62,6 +62,15 @@ namespace eval frame {
 
 # paint one rectangle, coordinates in um
 proc frame::rect {layer x0 y0 x1 y1} {
+    # Magic reports a bad box value and paints the old box, so check first
+    foreach value [list $x0 $y0 $x1 $y1] {
+        if {![string is double -strict $value]} {
+            error "frame: $layer rectangle has a coordinate that is no number: $value"
+        }
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "frame: $layer rectangle $x0 $y0 $x1 $y1 is empty"
+    }
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }

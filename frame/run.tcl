@@ -2,7 +2,7 @@
 
 set script $env(JMS_SCRIPT)
 if {[tech name] ne "ihp-sg13g2"} {
-    puts stderr "error: $script: Magic has not loaded the ihp-sg13g2 technology (check the rcfile)"
+    puts stderr "error: $script: Magic has not loaded the ihp-sg13g2 technology from rcfile [expr {[info exists env(JMS_MAGICRC)] ? $env(JMS_MAGICRC) : "(not named)"}]"
     exit 3
 }
 if {![file readable $script]} {

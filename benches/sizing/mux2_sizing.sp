@@ -8,7 +8,7 @@ mux2 delay bench against the kit cells
 
 * Load cells
 .include sg13g2_stdcell.spice
-.include jms_mux2.sp
+.include study_mux2.sp
 
 * Drive supplies
 VVDD VDD 0 {vsupply}
@@ -21,17 +21,17 @@ VRAMP ramp 0 PWL(0 0 200p 0 300p {vsupply} 1200p {vsupply} 1300p 0)
 
 * Place ours beside the kit per arc
 * Index 1-2 toggle A0, 3-4 toggle A1, 5-6 toggle S.
-XO1 ramp VSS VSS xo1 VDD VSS jms_mux2_1
+XO1 xo1 ramp VSS VSS VDD VSS study_mux2_1
 XK1 xk1 ramp VSS VSS VDD VSS sg13g2_mux2_1
-XO2 ramp hi VSS xo2 VDD VSS jms_mux2_1
+XO2 xo2 ramp hi VSS VDD VSS study_mux2_1
 XK2 xk2 ramp hi VSS VDD VSS sg13g2_mux2_1
-XO3 VSS ramp hi xo3 VDD VSS jms_mux2_1
+XO3 xo3 VSS ramp hi VDD VSS study_mux2_1
 XK3 xk3 VSS ramp hi VDD VSS sg13g2_mux2_1
-XO4 hi ramp hi xo4 VDD VSS jms_mux2_1
+XO4 xo4 hi ramp hi VDD VSS study_mux2_1
 XK4 xk4 hi ramp hi VDD VSS sg13g2_mux2_1
-XO5 hi VSS ramp xo5 VDD VSS jms_mux2_1
+XO5 xo5 hi VSS ramp VDD VSS study_mux2_1
 XK5 xk5 hi VSS ramp VDD VSS sg13g2_mux2_1
-XO6 VSS hi ramp xo6 VDD VSS jms_mux2_1
+XO6 xo6 VSS hi ramp VDD VSS study_mux2_1
 XK6 xk6 VSS hi ramp VDD VSS sg13g2_mux2_1
 
 * Load outputs

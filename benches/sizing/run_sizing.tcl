@@ -1,6 +1,7 @@
 # mux2 sizing driver
 
 set here [file dirname [file normalize [info script]]]
+set projectRoot [file dirname [file dirname $here]]
 
 set corners {
     typ  {mos_tt 1.20 25}
@@ -9,9 +10,19 @@ set corners {
 }
 
 set cells {
-    jms_mux2_1 {sg13g2_mux2_1 10f}
-    jms_mux2_2 {sg13g2_mux2_2 20f}
+    jms_mux2_1   {drawn sg13g2_mux2_1 10f}
+    jms_mux2_2   {drawn sg13g2_mux2_2 20f}
+    study_mux2_1 {study sg13g2_mux2_1 10f}
+    study_mux2_2 {study sg13g2_mux2_2 20f}
 }
+
+set drawnSchematics {
+    jms_mux2_1 cells/jms_mux2_1/jms_mux2_1.cdl
+    jms_mux2_2 cells/jms_mux2_2/jms_mux2_2.cdl
+}
+
+set portOrder {X A0 A1 S VDD VSS}
+set wireCap 1.5f
 
 set arcs {
     1 {A0 "A1=0 S=0"}
@@ -24,11 +35,92 @@ set arcs {
 
 set maxJobs 4
 
+# Convert one CDL subcircuit
+# Every net that is not a port gets the cwire capacitor, as the study cells do on their inner nodes.
+proc convert_cdl {path cell} {
+    global portOrder wireCap
+    if {[catch {open $path} fh]} {
+        error "$path: cannot read the schematic: $fh"
+    }
+    set text [read $fh]
+    close $fh
+
+    set lines {}
+    set ports {}
+    set nets {}
+    set state before
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set where "$path:$lineNumber"
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $trimmed]
+        set keyword [string tolower [lindex $fields 0]]
+
+        if {$keyword eq ".subckt" && $state eq "before"} {
+            if {![string equal -nocase [lindex $fields 1] $cell]} {
+                error "$where: expected .SUBCKT $cell, found: $trimmed"
+            }
+            set ports [lrange $fields 2 end]
+            if {[string tolower $ports] ne [string tolower $portOrder]} {
+                error "$where: expected ports $portOrder, found: $trimmed"
+            }
+            lappend lines ".subckt $cell [join $ports] cwire=$wireCap"
+            set state inside
+        } elseif {$keyword eq ".ends" && $state eq "inside"} {
+            foreach net [lsort -dictionary $nets] {
+                if {[string tolower $net] ni [string tolower $ports]} {
+                    lappend lines "CW$net $net VSS {cwire}"
+                }
+            }
+            lappend lines ".ends $cell"
+            set state after
+        } elseif {[string match m* $keyword] && $state eq "inside"} {
+            set params [lrange $fields 6 end]
+            if {[llength $fields] < 7 || [lsearch -not -regexp $params {^[A-Za-z]\w*=\S+$}] >= 0} {
+                error "$where: cannot convert transistor line: $trimmed"
+            }
+            lappend lines "X[join $fields]"
+            foreach net [lrange $fields 1 4] {
+                if {[string tolower $net] ni [string tolower $nets]} {
+                    lappend nets $net
+                }
+            }
+        } else {
+            error "$where: cannot convert line: $trimmed"
+        }
+    }
+
+    if {$state ne "after"} {
+        error "$path:$lineNumber: file ends without a complete .SUBCKT $cell"
+    }
+    return $lines
+}
+
+# Write the drawn netlist
+proc write_drawn_netlist {rundir} {
+    global projectRoot drawnSchematics
+    set lines {"* jms mux2 cells from CDL"}
+    dict for {cell relative} $drawnSchematics {
+        set path [file join $projectRoot $relative]
+        puts "Converting $relative"
+        lappend lines "" {*}[convert_cdl $path $cell]
+    }
+    set netlist [file join $rundir jms_mux2.sp]
+    set fh [open $netlist w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $netlist
+}
+
 # Write one corner deck
 proc write_deck {cell corner netlist rundir} {
     global here corners cells
     lassign [dict get $corners $corner] model vdd temp
-    lassign [dict get $cells $cell] kit load
+    lassign [dict get $cells $cell] variant kit load
     set fh [open [file join $here mux2_sizing.sp]]
     set text [read $fh]
     close $fh
@@ -36,9 +128,9 @@ proc write_deck {cell corner netlist rundir} {
     regsub -line {^\.temp .*$} $text ".temp $temp" text
     regsub -line {^\.param vsupply=.*$} $text ".param vsupply=$vdd" text
     regsub -line {^\.param cload=.*$} $text ".param cload=$load" text
-    regsub -line {^\.include jms_mux2\.sp$} $text ".include [file normalize $netlist]" text
-    regsub -all {jms_mux2_1\M} $text $cell text
+    regsub -all {study_mux2_1\M} $text $cell text
     regsub -all {sg13g2_mux2_1\M} $text $kit text
+    regsub -line {^\.include study_mux2\.sp$} $text ".include [file normalize $netlist]" text
     set path [file join $rundir ${cell}_$corner.sp]
     set fh [open $path w]
     puts -nonewline $fh $text
@@ -116,12 +208,12 @@ proc arc_label {name} {
 }
 
 # Size every cell at every corner
-proc measure_all {netlist rundir} {
+proc measure_all {netlists rundir} {
     global corners cells here
-    file mkdir $rundir
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
     set decks {}
-    foreach cell [dict keys $cells] {
+    dict for {cell setup} $cells {
+        set netlist [dict get $netlists [lindex $setup 0]]
         foreach corner [dict keys $corners] {
             lappend decks $cell/$corner [write_deck $cell $corner $netlist $rundir]
         }
@@ -153,16 +245,33 @@ proc report {results} {
     return [join $lines \n]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set netlist [file join $here jms_mux2.sp]
-    if {[llength $argv] > 0} {
-        set netlist [lindex $argv 0]
+# Run the drawn and study cells
+proc main {argv} {
+    global here
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
     }
-    puts "Simulating [file tail $netlist] against the kit"
-    set results [measure_all $netlist [file join $here run]]
+    set rundir [file join $here run]
+    file mkdir $rundir
+
+    set studyNetlist [file join $here study_mux2.sp]
+    if {[llength $argv] > 0} {
+        set studyNetlist [file normalize [lindex $argv 0]]
+    }
+    set netlists [dict create drawn [write_drawn_netlist $rundir] study $studyNetlist]
+
+    puts "Simulating [file tail [dict get $netlists drawn]] and [file tail $studyNetlist] against the kit"
+    set results [measure_all $netlists $rundir]
     set table [report $results]
     puts $table
-    set fh [open [file join $here run summary.txt] w]
+    set fh [open [file join $rundir summary.txt] w]
     puts $fh $table
     close $fh
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "run_sizing: $message"
+        exit 1
+    }
 }

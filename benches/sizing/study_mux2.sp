@@ -1,8 +1,8 @@
-* jms mux2 cells
+* study mux2 cells
 
-* Size the one-drive mux
+* Size the one-drive study mux
 * Each cwire capacitor is a 1.5 fF wiring allowance for schematic runs. Set cwire=0 when the cell is compared as extracted.
-.subckt jms_mux2_1 A0 A1 S X VDD VSS cwire=1.5f
+.subckt study_mux2_1 X A0 A1 S VDD VSS cwire=1.5f
 XMP0 sb S VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2 m=1
 XMN0 sb S VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2 m=1
 XMP1 p0 A0 VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2 m=1
@@ -21,10 +21,10 @@ CWP0 p0 VSS {cwire}
 CWP1 p1 VSS {cwire}
 CWN0 n0 VSS {cwire}
 CWN1 n1 VSS {cwire}
-.ends jms_mux2_1
+.ends study_mux2_1
 
-* Size the two-drive mux
-.subckt jms_mux2_2 A0 A1 S X VDD VSS cwire=1.5f
+* Size the two-drive study mux
+.subckt study_mux2_2 X A0 A1 S VDD VSS cwire=1.5f
 XMP0 sb S VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2 m=1
 XMN0 sb S VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2 m=1
 XMP1 p0 A0 VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=2 m=1
@@ -43,4 +43,4 @@ CWP0 p0 VSS {cwire}
 CWP1 p1 VSS {cwire}
 CWN0 n0 VSS {cwire}
 CWN1 n1 VSS {cwire}
-.ends jms_mux2_2
+.ends study_mux2_2

@@ -1,0 +1,3 @@
+* missing .ENDS
+.SUBCKT probe_1 Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1

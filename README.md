@@ -1,0 +1,68 @@
+# Junction mux slices
+
+Full-custom select and bus-drive cells on IHP SG13G2 for the output side of
+an 8051-compatible ALU: the carry-select upper byte of the 16+8 address add,
+the decimal-adjust correction select, and the three-state drivers that put
+resultL and resultH on a shared result bus. The cells are static 1.2 V CMOS on
+the kit's CoreSite (0.48 x 3.78 um), tapless, and abut the kit's own cells, so
+the router places them like any standard cell.
+
+## Cells
+
+| Cell | Function | Pins | Sites | State |
+|---|---|---|---|---|
+| jms_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 14 | drawn |
+| jms_mux2_2 | as jms_mux2_1, two output fingers | A0 A1 S X | 15 | drawn |
+| jms_tap_1 | well and substrate tie | none | 2 | drawn |
+
+The cells still to come, and every other open item, are listed in
+signoff/pending.
+
+The mux2 pair keeps every transistor within the frame's channel limits
+(NMOS y = 0.48 to 1.44 um, PMOS 2.06 to 3.30 um) and draws Metal1 only. Each
+signal pin offers at least two Via1 access points on the routing grid
+(vertical tracks every 0.48 um from x = 0.24 um, horizontal tracks every
+0.42 um from y = 0.21 um, between y = 1.05 and 2.73 um). Logic cells carry no
+ties, so you must place jms_tap_1 within 20 um of every device (LU.a, LU.b).
+jms_tap_1 is two sites wide, because the pSD of a one-site substrate tie
+between tapless cells is smaller than pSD.k allows.
+
+## Building
+
+You need the tools of the machine image on PATH (Magic 8.3, netgen, ngspice,
+KLayout, Tcl 8.6) and the IHP SG13G2 kit under `PDK_ROOT` (default
+/opt/pdk). Sign-off needs `signoff`, the sign-off command installed on the
+machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell: GDS, Magic views and cell LEF under build/, the library LEF build/lef/jms.lef, and the schematic checks |
+| `make test` | builds, runs `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
+
+After a layout change, run `make lef` and commit lef/jms.lef, because sign-off
+holds the committed abstract equal to the rebuilt one.
+
+## Layout
+
+Each cell is drawn by its own Magic Tcl script, cells/NAME/NAME.tcl, run from
+the project root through frame/run.tcl. The scripts use the procedures and the
+numbers of frame/frame.tcl (rails, NWell, tracks, pins and contacts), which
+hold every number of the slice frame once. The mux2 pair shares
+cells/jms_mux2_1/mux2.tcl.
+
+The schematics, cells/NAME/NAME.cdl, are written by hand as source and never
+derived from the layout. `make` reads each one with frame/check_cdl.tcl and
+stops, naming the file and line, on anything it can't account for.
+
+## Sign-off
+
+signoff/jms.toml is the library's sign-off configuration. It includes the
+locked specification signoff/jms.limits.toml, a copy of the file in the
+shared lock, which you change only by asking for it. Open items stand in
+signoff/pending, one row each with its reason. Rows keyed `jms:` are checks
+of the run, and rows keyed `plan:` are cells, rows and faults of the plan that
+are not built yet.
+
+The plan's review and what covers each finding are kept in
+doc/design_review.rst.
