@@ -229,8 +229,10 @@ Second review
 Found while building the frame
 ------------------------------
 
-This finding is derived from the rule text of the kit's DRC deck. No failing
-layout has shown it.
+Finding 1 is derived from the rule text of the kit's DRC deck, and no failing
+layout has shown it. Findings 2 to 4 were shown by failing ``drc`` and
+``abutment`` items of ``signoff run signoff/jms.toml`` while the first cells
+were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +256,32 @@ layout has shown it.
        transistors within them.
      - Abutment across shared rails with the kit's neighbours
      - exists
+   * - 2
+     - pSD bulges 0.30 um around a PFET gate but 0.18 um around plain
+       diffusion. With the first PFET gate 0.15 um inside the side edge, a
+       mirrored neighbour or a kit cell's flat pSD left notches under
+       pSD.b (30 markers in the first abutment run).
+     - high
+     - The first and last PFET gates keep their pSD bulge 0.38 um or more
+       inside the side edges (0.31 um of pSD.b plus the kit's 0.07 um
+       overhang).
+     - Abutment in every pair and flip, with the kit's neighbours
+     - exists
+   * - 3
+     - A one-site jms_tap_1 between tapless cells keeps only its own tie
+       pSD, 0.19 um2 against the 0.25 um2 of pSD.k, in the cell's own DRC.
+     - high
+     - jms_tap_1 is two sites wide (0.96 um) with its ties across the whole
+       cell as in the kit's cells. A bit row of the slice grows by 0.96 um.
+     - DRC of jms_tap_1 between row cells
+     - exists
+   * - 4
+     - sg13g2_fill_1 between two tapless cells keeps only its own tie pSD,
+       0.22 um2 against pSD.k. A block whose filler step puts that cell
+       between two library cells fails DRC.
+     - high
+     - Open, a plan decision is needed. The two ways seen are to fill
+       blocks beside library cells with jms_fill_1 or wider kit fillers, or
+       to give tapless cells a pSD strip on the VSS rail.
+     - Abutment with the kit's neighbours
+     - fails, listed in signoff/pending

@@ -21,6 +21,12 @@ set drawnSchematics {
     jms_mux2_2 cells/jms_mux2_2/jms_mux2_2.cdl
 }
 
+set extractedPairs {
+    jms_mux2_1 {sg13g2_mux2_1 10f}
+    jms_mux2_2 {sg13g2_mux2_2 20f}
+}
+set extractedCells {jms_mux2_1 jms_mux2_2 sg13g2_mux2_1 sg13g2_mux2_2}
+
 set portOrder {X A0 A1 S VDD VSS}
 set wireCap 1.5f
 
@@ -116,21 +122,73 @@ proc write_drawn_netlist {rundir} {
     return $netlist
 }
 
+# Extract the drawn and kit cells
+# Require each netlist to be newer than the start of this extraction.
+# A failed run of signoff could otherwise leave an older netlist in build/extracted.
+proc extract_netlists {} {
+    global projectRoot extractedCells portOrder
+    set command [list signoff extract signoff/jms.toml {*}$extractedCells]
+    puts "Extracting in $projectRoot: [join $command]"
+    set start [clock seconds]
+    set saved [pwd]
+    cd $projectRoot
+    set failed [catch {exec {*}$command 2>@1} output]
+    cd $saved
+    if {$failed} {
+        error "extraction failed: [join $command]\n$output"
+    }
+    puts $output
+
+    set netlists {}
+    foreach cell $extractedCells {
+        set path [file join $projectRoot build extracted $cell.spice]
+        if {![file readable $path]} {
+            error "extraction wrote no netlist for $cell: $path is missing"
+        }
+        if {[file mtime $path] < $start} {
+            error "extraction left $path from an earlier run"
+        }
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]
+                || [string tolower [regexp -all -inline {\S+} $ports]] ne [string tolower $portOrder]} {
+            error "$path: expected .subckt $cell $portOrder"
+        }
+        dict set netlists $cell $path
+    }
+    return $netlists
+}
+
 # Write one corner deck
-proc write_deck {cell corner netlist rundir} {
-    global here corners cells
+# An empty kitNetlist keeps the kit's schematic spice.
+proc write_deck {cell kit load corner netlist kitNetlist rundir} {
+    global here corners
     lassign [dict get $corners $corner] model vdd temp
-    lassign [dict get $cells $cell] variant kit load
     set fh [open [file join $here mux2_sizing.sp]]
     set text [read $fh]
     close $fh
-    regsub -line {^\.lib cornerMOSlv\.lib .*$} $text ".lib cornerMOSlv.lib $model" text
-    regsub -line {^\.temp .*$} $text ".temp $temp" text
-    regsub -line {^\.param vsupply=.*$} $text ".param vsupply=$vdd" text
-    regsub -line {^\.param cload=.*$} $text ".param cload=$load" text
+
+    # Fill corner and load
+    set edits [list \
+        {^\.lib cornerMOSlv\.lib .*$} ".lib cornerMOSlv.lib $model" \
+        {^\.temp .*$} ".temp $temp" \
+        {^\.param vsupply=.*$} ".param vsupply=$vdd" \
+        {^\.param cload=.*$} ".param cload=$load" \
+        {^\.include study_mux2\.sp$} ".include [file normalize $netlist]"]
+    if {$kitNetlist ne ""} {
+        lappend edits {^\.include sg13g2_stdcell\.spice$} ".include [file normalize $kitNetlist]"
+    }
+    foreach {pattern replacement} $edits {
+        if {[regsub -line $pattern $text $replacement text] != 1} {
+            error "mux2_sizing.sp: no line matches $pattern"
+        }
+    }
+
+    # Name the cell pair
     regsub -all {study_mux2_1\M} $text $cell text
     regsub -all {sg13g2_mux2_1\M} $text $kit text
-    regsub -line {^\.include study_mux2\.sp$} $text ".include [file normalize $netlist]" text
+
     set path [file join $rundir ${cell}_$corner.sp]
     set fh [open $path w]
     puts -nonewline $fh $text
@@ -140,7 +198,7 @@ proc write_deck {cell corner netlist rundir} {
 
 # Collect finished ngspice output
 proc job_done {chan key} {
-    global jobOutput running
+    global jobOutput jobFailed running
     append jobOutput($key) [read $chan]
     if {![eof $chan]} {
         return
@@ -148,6 +206,7 @@ proc job_done {chan key} {
     fconfigure $chan -blocking 1
     if {[catch {close $chan} message]} {
         append jobOutput($key) "\n$message"
+        set jobFailed($key) $message
     }
     incr running -1
     puts "  finished $key"
@@ -208,22 +267,44 @@ proc arc_label {name} {
 }
 
 # Size every cell at every corner
-proc measure_all {netlists rundir} {
-    global corners cells here
+# Each pair is cell {kit load netlist kitNetlist}.
+proc measure_all {pairs rundir} {
+    global corners jobOutput jobFailed
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
     set decks {}
-    dict for {cell setup} $cells {
-        set netlist [dict get $netlists [lindex $setup 0]]
+    dict for {cell setup} $pairs {
+        lassign $setup kit load netlist kitNetlist
         foreach corner [dict keys $corners] {
-            lappend decks $cell/$corner [write_deck $cell $corner $netlist $rundir]
+            lappend decks $cell/$corner [write_deck $cell $kit $load $corner $netlist $kitNetlist $rundir]
         }
     }
+    array unset jobFailed
     run_decks $decks
+
+    # Check every measure
+    set names {}
+    foreach side {o k} {
+        foreach arc {1 2 3 4 5 6} {
+            lappend names ${side}${arc}r ${side}${arc}f
+        }
+    }
     set results {}
     foreach {key deck} $decks {
-        set values [parse_measures $::jobOutput($key)]
-        if {[dict size $values] != 24} {
-            error "$key: expected 24 measures, got [dict size $values]\n$::jobOutput($key)"
+        lassign [split $key /] cell corner
+        set log [file rootname $deck].log
+        set fh [open $log w]
+        puts -nonewline $fh $jobOutput($key)
+        close $fh
+        set values [parse_measures $jobOutput($key)]
+        set missing [lmap name $names {
+            if {[dict exists $values $name]} continue
+            set name
+        }]
+        if {[info exists jobFailed($key)]} {
+            error "$cell at $corner: ngspice failed, see $log"
+        }
+        if {[llength $missing] > 0} {
+            error "$cell at $corner: no result for [join $missing {, }], see $log"
         }
         dict set results $key $values
     }
@@ -245,23 +326,70 @@ proc report {results} {
     return [join $lines \n]
 }
 
-# Run the drawn and study cells
+# Pair the schematic cells
+proc schematic_pairs {argv rundir} {
+    global here cells
+    set studyNetlist [file join $here study_mux2.sp]
+    if {[llength $argv] > 1} {
+        error "schematic mode takes one netlist at most: $argv"
+    }
+    if {[llength $argv] == 1} {
+        set studyNetlist [file normalize [lindex $argv 0]]
+    }
+    set netlists [dict create drawn [write_drawn_netlist $rundir] study $studyNetlist]
+    puts "Simulating [file tail [dict get $netlists drawn]] and [file tail $studyNetlist] against the kit"
+
+    set pairs {}
+    dict for {cell setup} $cells {
+        lassign $setup variant kit load
+        dict set pairs $cell [list $kit $load [dict get $netlists $variant] ""]
+    }
+    return $pairs
+}
+
+# Pair the extracted cells
+proc extracted_pairs {argv} {
+    global extractedPairs
+    if {[llength $argv] > 0} {
+        error "extracted mode takes no netlist: $argv"
+    }
+    set netlists [extract_netlists]
+    puts "Simulating the extracted cells against the extracted kit cells"
+
+    set pairs {}
+    dict for {cell setup} $extractedPairs {
+        lassign $setup kit load
+        dict set pairs $cell [list $kit $load [dict get $netlists $cell] [dict get $netlists $kit]]
+    }
+    return $pairs
+}
+
+# Run one mode
 proc main {argv} {
     global here
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
+    set mode schematic
+    if {[lindex $argv 0] in {schematic extracted}} {
+        set mode [lindex $argv 0]
+        set argv [lrange $argv 1 end]
+    }
+
+    # Keep each mode's decks apart
     set rundir [file join $here run]
+    if {$mode eq "extracted"} {
+        set rundir [file join $rundir extracted]
+    }
     file mkdir $rundir
 
-    set studyNetlist [file join $here study_mux2.sp]
-    if {[llength $argv] > 0} {
-        set studyNetlist [file normalize [lindex $argv 0]]
+    if {$mode eq "extracted"} {
+        set pairs [extracted_pairs $argv]
+    } else {
+        set pairs [schematic_pairs $argv $rundir]
     }
-    set netlists [dict create drawn [write_drawn_netlist $rundir] study $studyNetlist]
 
-    puts "Simulating [file tail [dict get $netlists drawn]] and [file tail $studyNetlist] against the kit"
-    set results [measure_all $netlists $rundir]
+    set results [measure_all $pairs $rundir]
     set table [report $results]
     puts $table
     set fh [open [file join $rundir summary.txt] w]

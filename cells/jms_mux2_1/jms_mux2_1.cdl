@@ -1,8 +1,11 @@
 * jms_mux2_1 schematic
-* Sized to beat sg13g2_mux2_1 on delay at equal load: every NMOS is 0.91 um and
-* every PMOS 1.13 um, against the kit's 0.55 to 0.74 um and 0.84 to 1.12 um.
-* The select inverter drives only two gates, and the select devices sit next to
-* the output node n6, so the S arcs see the smallest stack charge.
+* Sized to beat sg13g2_mux2_1 on delay at equal load.  Every NMOS is 0.91 um
+* and every PMOS 1.13 um, one finger each, against the kit's 0.55 to 0.74 um
+* and 0.84 to 1.12 um.  The arrangement is the kit's, with data next to n6 and
+* the selects at the rails.  The select inverter is as wide as the stack
+* devices, because the worst arc is S to X through sb.  The worst extracted
+* delay over all arcs is 0.90 of the kit's at 60 ps and 10 fF at every corner
+* (benches/sizing, extracted mode).
 
 .SUBCKT jms_mux2_1 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B

@@ -1,8 +1,10 @@
 * jms_mux2_2 schematic
 * The select stage of jms_mux2_1 with an output inverter of two fingers, 2.26 um
 * PMOS and 1.82 um NMOS in all, against 2.24 um and 1.48 um in sg13g2_mux2_2.
-* The first stage is the same as in jms_mux2_1 and already stronger than the
-* kit's, so the doubled output load costs less than the output drive gains.
+* The first stage is already stronger than the kit's, so the doubled n6 load
+* costs less than the output drive gains.  The worst extracted delay over all
+* arcs is 0.90 of the kit's at 60 ps and 20 fF at every corner
+* (benches/sizing, extracted mode).
 
 .SUBCKT jms_mux2_2 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
