@@ -13,9 +13,47 @@ CDL_OK := $(CELLS:%=build/cdl/%.ok)
 
 export PDK_ROOT PDK
 
-.PHONY: all cells lef check-cdl test signoff tests clean
+.PHONY: all layout extract characterise cells lef lib verilog check-cdl test signoff tests clean
 
-all: cells build/lef/jms.lef check-cdl
+CHARACTERISED := jms_mux2_1 jms_mux2_2
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/jms_%.lib)
+CHARACTERISER := $(wildcard characterise/*.tcl characterise/templates/*.sp)
+
+all: layout characterise build/verilog/jms.v
+
+layout: cells build/lef/jms.lef check-cdl
+
+extract: $(EXTRACTED)
+
+characterise: $(LIBS)
+
+# netlists with parasitics, as sign-off simulates them
+define extract_rule
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+	@mkdir -p build/log
+	@echo "extract $(1)"
+	@$$(SIGNOFF) extract signoff/jms.toml $(1) >build/log/$(1).extract.log 2>&1 \
+	    || { cat build/log/$(1).extract.log; echo "error: extraction of $(1) failed"; exit 1; }
+	@test -f $$@ || { echo "error: signoff extract wrote no $$@"; exit 1; }
+endef
+$(foreach cell,$(CHARACTERISED),$(eval $(call extract_rule,$(cell))))
+
+# every corner at once, so the decks share the cores
+$(LIBS) &: $(EXTRACTED) $(CHARACTERISER) $(CELL_LEF)
+	@tclsh characterise/characterise.tcl
+
+build/verilog/jms.v: verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib characterise/specify.tcl characterise/liberty_read.tcl
+	@mkdir -p build/verilog
+	@tclsh characterise/specify.tcl verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib $@
+
+# committed views, refreshed by hand after a change
+lib: $(LIBS)
+	cp $(LIBS) lib/
+
+verilog: build/verilog/jms.v
+	cp build/verilog/jms.v verilog/jms.v
 
 cells: $(GDS)
 
@@ -54,8 +92,12 @@ check-cdl: $(CDL_OK)
 
 # sign-off, then the project's own tests; each step prints its time
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory all; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout; \
 	    echo "step layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory extract; \
+	    echo "step extraction: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory characterise build/verilog/jms.v; \
+	    echo "step characterisation: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
 	    echo "step sign-off: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; tclsh tests/run.tcl || status=$$?; \

@@ -20,9 +20,10 @@ proc make_in {folder args} {
     list $code $output
 }
 
-test make-1 {clean copy builds} -body {
+# the clean copy builds its layout only, as characterisation takes minutes
+test make-1 {clean copy builds its layout} -body {
     set folder [fresh_copy clean]
-    lindex [make_in $folder all] 0
+    lindex [make_in $folder layout] 0
 } -result 0
 
 test make-2 {missing layout script is named} -body {

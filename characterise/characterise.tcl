@@ -1,0 +1,406 @@
+# Library characteriser
+
+set here [file dirname [file normalize [info script]]]
+foreach part {measure logic decks run analyse liberty} {
+    source [file join $here $part.tcl]
+}
+source [file join $here corners.tcl]
+source [file join $here cells.tcl]
+
+namespace eval char {
+    variable root [file dirname $::here]
+    variable scan_slew 3
+    variable scan_load 3
+
+    # a second state is kept where it is this much slower than the first
+    variable keep_margin 0.01
+}
+
+# command line: -out FOLDER -cells {..} -corners {..}
+proc char::options {arguments} {
+    variable root
+    set options [dict create out [file join $root build lib] cells [dict keys $::cells] \
+        corners [dict keys $::corners] work [file join $root build characterise]]
+    foreach {key value} $arguments {
+        set key [string trimleft $key -]
+        if {![dict exists $options $key]} {
+            error "characterise: unknown option -$key"
+        }
+        dict set options $key $value
+    }
+    foreach cell [dict get $options cells] {
+        if {![dict exists $::cells $cell]} {error "characterise: unknown cell $cell"}
+    }
+    foreach corner [dict get $options corners] {
+        if {![dict exists $::corners $corner]} {error "characterise: unknown corner $corner"}
+    }
+    return $options
+}
+
+# cell area from the library LEF
+proc char::area {cell} {
+    variable root
+    set path [file join $root build lef $cell.lef]
+    if {![file readable $path]} {
+        error "characterise: $cell: abstract $path missing (run make cells)"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        error "characterise: $cell: no SIZE in $path"
+    }
+    expr {$width * $height}
+}
+
+# the cell's load index, the kit's shape up to its max_capacitance
+proc char::loads {cell} {
+    set top [dict get $::cells $cell max_capacitance]
+    set scale [expr {$top / [lindex $::load_shape end]}]
+    set loads {}
+    foreach load $::load_shape {
+        lappend loads [expr {$load == [lindex $::load_shape 0] ? $load : $load * $scale}]
+    }
+    return $loads
+}
+
+# every arc of a cell: pin, output, sense and sensitive states
+proc char::arcs {cell} {
+    set info [dict get $::cells $cell]
+    set arcs {}
+    foreach {output function} [dict get $info function] {
+        foreach pin [dict get $info inputs] {
+            set states [logic::states $function [dict get $info inputs] $pin]
+            if {[llength $states] == 0} {continue}
+            lappend arcs [dict create pin $pin output $output states $states sense [logic::sense $states]]
+        }
+    }
+    return $arcs
+}
+
+# label used in every message
+proc char::label {cell arc corner} {
+    return "$cell [dict get $arc pin]->[dict get $arc output] $corner"
+}
+
+# a transient job for one arc: one copy per state, rerun for each load
+proc char::transient_job {kind cell arc corner states slews settles loads steps} {
+    variable root
+    set setting [dict get $::corners $corner]
+    set netlist [file join $root build extracted $cell.spice]
+    set label [char::label $cell $arc $corner]
+    set ports [decks::ports $netlist $cell $label]
+    set folder [file join [dict get $::options work] $corner $cell "[dict get $arc pin]_$kind"]
+    set job [dict create title "$cell [dict get $arc pin] to [dict get $arc output], $kind, $corner" \
+        model [dict get $setting model] temp [dict get $setting temp] vdd [dict get $setting vdd] \
+        netlist $netlist cell $cell ports $ports pin [dict get $arc pin] output [dict get $arc output] \
+        groups [lmap state $states {lindex $state 0}] slews [lmap slew $slews {expr {$slew * 1e-9}}] \
+        settles $settles loads $loads steps $steps]
+    lassign [decks::transient $job] deck edges
+    dict set job deck $deck
+    dict set job edges $edges
+    dict set job folder $folder
+    dict set job label $label
+    dict set job kind $kind
+    dict set job arc $arc
+    dict set job corner $corner
+    dict set job states $states
+    return $job
+}
+
+# scan deck: every state, the middle and heaviest loads, three slews
+proc char::scan_job {cell arc corner stretch} {
+    variable scan_slew
+    variable scan_load
+    set loads [char::loads $cell]
+    set scan_slews [list [lindex $::slews 0] [lindex $::slews $scan_slew] [lindex $::slews end]]
+    set heavy [expr {$stretch * [dict get $::corners $corner settle] * 1e-9 * [lindex $loads end] / 0.3}]
+    set middle [expr {$heavy * [lindex $loads $scan_load] / [lindex $loads end] + $stretch * 0.3e-9}]
+    set job [char::transient_job scan $cell $arc $corner [dict get $arc states] $scan_slews \
+        [list $middle $heavy] [list [lindex $loads $scan_load] [lindex $loads end]] {10e-12 10e-12}]
+    dict set job scan_slews $scan_slews
+    return $job
+}
+
+# settle time and maximum time step of each table load, from the scan's
+# settle times at the middle and heaviest loads
+proc char::table_windows {cell middle heavy} {
+    variable scan_load
+    set loads [char::loads $cell]
+    set low [lindex $loads $scan_load]
+    set high [lindex $loads end]
+    set settles {}
+    set steps {}
+    set index 0
+    foreach load $loads {
+        set settle [expr {$middle + ($heavy - $middle) * ($load - $low) / ($high - $low)}]
+        set settle [expr {max($settle, 0.3 * $middle, 0.1e-9)}]
+        lappend settles [expr {1.15 * $settle + 0.05e-9}]
+
+        # heavier loads switch slowly, so they take longer steps
+        lappend steps [expr {$index <= 2 ? 10e-12 : ($index <= 4 ? 15e-12 : 20e-12)}]
+        incr index
+    }
+    return [list $settles $steps]
+}
+
+# output edges of every copy of every group in a finished transient job
+proc char::results {job} {
+    set vdd [dict get $job vdd]
+    set datas {}
+    set index 0
+    foreach load [dict get $job loads] {
+        lappend datas [measure::read_data [file join [dict get $job folder] data_$index.txt] \
+            "[dict get $job label], load [format %.4g $load] pF"]
+        incr index
+    }
+    set found {}
+    set group 0
+    foreach state [dict get $job states] {
+        set copies {}
+        foreach data $datas load [dict get $job loads] edges [dict get $job edges] {
+            lappend copies [analyse::copy $data $group $edges $load $vdd \
+                "[dict get $job label], [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
+        }
+        set charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] $vdd \
+            "[dict get $job label], [logic::state_name [lindex $state 0]]"]
+        lappend found [dict create copies $copies charges $charges]
+        incr group
+    }
+    return $found
+}
+
+# characterise the chosen cells at the chosen corners
+proc char::main {arguments} {
+    variable scan_slew
+    variable scan_load
+    global options
+    set options [char::options $arguments]
+    set started [clock milliseconds]
+    set cells [dict get $options cells]
+    set corners [dict get $options corners]
+    set mid_slew [lindex $::slews $scan_slew]
+
+    # scan every side state of every arc at the middle slew and load
+    set jobs {}
+    set leakage_jobs {}
+    foreach corner $corners {
+        set setting [dict get $::corners $corner]
+        foreach cell $cells {
+            set loads [char::loads $cell]
+            foreach arc [char::arcs $cell] {
+                lappend jobs [char::scan_job $cell $arc $corner 1.0]
+            }
+            set inputs [dict get $::cells $cell inputs]
+            set netlist [file join $char::root build extracted $cell.spice]
+            set label "$cell leakage $corner"
+            set job [dict create title "$cell leakage, $corner" model [dict get $setting model] \
+                temp [dict get $setting temp] vdd [dict get $setting vdd] netlist $netlist cell $cell \
+                ports [decks::ports $netlist $cell $label] states [logic::assignments $inputs]]
+            dict set job deck [decks::leakage $job]
+            dict set job folder [file join [dict get $options work] $corner $cell leakage]
+            dict set job label $label
+            dict set job corner $corner
+            lappend leakage_jobs $job
+        }
+    }
+    puts "characterise: [llength $jobs] scan decks and [llength $leakage_jobs] leakage decks on [run::cores] processes"
+    set seconds [run::all [concat $jobs $leakage_jobs]]
+
+    # rerun a scan whose outputs did not settle, with twice the windows
+    set scans {}
+    set index 0
+    foreach job $jobs {
+        set stretch 1.0
+        while {[catch {char::results $job} groups]} {
+            if {![string match "*not settled*" $groups] || $stretch >= 8} {
+                error $groups
+            }
+            set stretch [expr {2 * $stretch}]
+            puts "characterise: [dict get $job label]: scan rerun with windows x$stretch"
+            set job [char::scan_job [dict get $job cell] [dict get $job arc] [dict get $job corner] $stretch]
+            lset seconds $index [expr {[lindex $seconds $index] + [lindex [run::all [list $job]] 0]}]
+        }
+        lappend scans $job $groups
+        incr index
+    }
+    set spent [dict create]
+    foreach job [concat $jobs $leakage_jobs] time $seconds {
+        set key "[dict get $job cell] [dict get $job corner]"
+        dict set spent $key [expr {([dict exists $spent $key] ? [dict get $spent $key] : 0) + $time}]
+    }
+
+    # keep the state slowest at the middle point, and any other state that is
+    # clearly slower at another scanned point; size the windows from the scan
+    set table_jobs {}
+    foreach {job groups} $scans {
+        set label [dict get $job label]
+        set states [dict get $job states]
+        set points {}
+        foreach slew [dict get $job scan_slews] {
+            foreach load_index {0 1} {lappend points [list $slew $load_index]}
+        }
+        set middle [list [lindex $::slews $scan_slew] 0]
+        set points [linsert [lsearch -all -inline -not -exact $points $middle] 0 $middle]
+        set kept_here {}
+        set settle {0 0}
+        foreach edge {rise fall} {
+            foreach point $points {
+                lassign $point slew load_index
+                set delays {}
+                set index 0
+                foreach group $groups {
+                    set result [char::edge [lindex [dict get $group copies] $load_index] $slew $edge "$label, scan"]
+                    lappend delays $index [dict get $result delay]
+                    lset settle $load_index [expr {max([lindex $settle $load_index], [dict get $result settle] - [decks::ramp [expr {$slew * 1e-9}]])}]
+                    incr index
+                }
+                set slowest [measure::slowest $delays "$label, $edge"]
+                set worst [dict get $delays $slowest]
+                set best_kept [expr {[llength $kept_here] ? max(0, [tcl::mathfunc::max {*}[lmap index $kept_here {dict get $delays $index}]]) : 0}]
+                if {[llength $kept_here] == 0 || $worst > $best_kept * (1 + $char::keep_margin) + 0.5e-12} {
+                    lappend kept_here $slowest
+                }
+            }
+        }
+        set kept [lmap index $kept_here {lindex $states $index}]
+        set kept [lsort -unique $kept]
+        set cell [dict get $job cell]
+        lassign [char::table_windows $cell {*}$settle] settles steps
+        lappend table_jobs [char::transient_job table $cell [dict get $job arc] [dict get $job corner] \
+            $kept $::slews $settles [char::loads $cell] $steps]
+    }
+    puts "characterise: [llength $table_jobs] table decks"
+    set seconds [run::all $table_jobs]
+    foreach job $table_jobs time $seconds {
+        set key "[dict get $job cell] [dict get $job corner]"
+        dict set spent $key [expr {[dict get $spent $key] + $time}]
+    }
+
+    # gather each cell's figures per corner; a table whose outputs did not
+    # settle runs again with twice the settle times
+    set figures [dict create]
+    foreach job $table_jobs {
+        set cell [dict get $job cell]
+        set corner [dict get $job corner]
+        set arc [dict get $job arc]
+        set stretch 1
+        while {[catch {char::results $job} groups]} {
+            if {![string match "*not settled*" $groups] || $stretch >= 8} {
+                error $groups
+            }
+            set stretch [expr {2 * $stretch}]
+            puts "characterise: [dict get $job label]: table rerun with settle times x$stretch"
+            set job [char::transient_job table $cell $arc $corner [dict get $job states] $::slews \
+                [lmap settle [dict get $job settles] {expr {2 * $settle}}] [dict get $job loads] [dict get $job steps]]
+            set key "$cell $corner"
+            dict set spent $key [expr {[dict get $spent $key] + [lindex [run::all [list $job]] 0]}]
+        }
+        set entry [dict create pin [dict get $arc pin] output [dict get $arc output] sense [dict get $arc sense]]
+        foreach edge {rise fall} {
+            foreach key {delay transition energy} {set rows($key) {}}
+            foreach slew $::slews {
+                foreach key {delay transition energy} {set row($key) {}}
+                for {set index 0} {$index < [llength [char::loads $cell]]} {incr index} {
+
+                    # the slowest kept state at this point gives all three figures
+                    set worst ""
+                    foreach group $groups {
+                        set result [char::edge [lindex [dict get $group copies] $index] $slew $edge [dict get $job label]]
+                        if {$worst eq "" || [dict get $result delay] > [dict get $worst delay]} {
+                            set worst $result
+                        }
+                    }
+                    lappend row(delay) [expr {[dict get $worst delay] * 1e9}]
+                    lappend row(transition) [expr {[dict get $worst transition] * 1e9}]
+                    lappend row(energy) [expr {[dict get $worst energy] * 1e12}]
+                }
+                foreach key {delay transition energy} {lappend rows($key) $row($key)}
+            }
+            foreach key {delay transition energy} {dict set entry ${edge}_$key $rows($key)}
+        }
+        set key "$cell $corner"
+        set listed [expr {[dict exists $figures $key arcs] ? [dict get $figures $key arcs] : {}}]
+        dict set figures $key arcs [linsert $listed end $entry]
+
+        # input capacitance from the lightest copy at the fastest slew
+        set charges [dict get [lindex $groups 0] charges]
+        set fastest [lindex $::slews 0]
+        set values {}
+        foreach direction {rise fall} {
+            foreach charge $charges {
+                if {abs([dict get $charge slew] - $fastest * 1e-9) < 1e-15 && [dict get $charge input] eq $direction} {
+                    lappend values [expr {[dict get $charge capacitance] * 1e12}]
+                }
+            }
+        }
+        if {[llength $values] != 2} {
+            error "[dict get $job label]: input charge missing"
+        }
+        dict set figures "$cell $corner" capacitance [dict get $arc pin] $values
+    }
+
+    # leakage in every input state
+    foreach job $leakage_jobs {
+        set states [dict get $job states]
+        set powers [analyse::leakage [file join [dict get $job folder] out.txt] [llength $states] \
+            [dict get $job vdd] [dict get $job label]]
+        set leakage {}
+        foreach state $states power $powers {
+            lappend leakage [logic::when $state] $power
+        }
+        dict set figures "[dict get $job cell] [dict get $job corner]" leakage $leakage
+    }
+
+    # one Liberty file per corner
+    file mkdir [dict get $options out]
+    foreach corner $corners {
+        set name "jms_$corner"
+        set lines [list "/* Junction mux slices, corner $corner." \
+            "   Generated by characterise/characterise.tcl from the extracted netlists; do not edit. */"]
+        lappend lines {*}[liberty::header $name [dict get $::corners $corner] $::slews]
+        foreach cell $cells {
+            lappend lines {*}[liberty::templates $cell $::slews [char::loads $cell]]
+        }
+        foreach cell $cells {
+            set info [dict get $::cells $cell]
+            set result [dict get $figures "$cell $corner"]
+            dict set result area [char::area $cell]
+            dict set result inputs [dict get $info inputs]
+            dict set result outputs [dict get $info outputs]
+            dict set result functions [dict get $info function]
+            dict set result max_capacitance [dict get $info max_capacitance]
+            dict set result loads [char::loads $cell]
+            lappend lines {*}[liberty::cell $cell $result $::slews]
+        }
+        lappend lines "\}"
+        set path [file join [dict get $options out] $name.lib]
+        set channel [open $path w]
+        puts $channel [join $lines "\n"]
+        close $channel
+        puts "characterise: wrote $path"
+    }
+
+    # time per cell and corner
+    foreach key [lsort [dict keys $spent]] {
+        puts [format "characterise: %-28s %7.1f s of ngspice" $key [dict get $spent $key]]
+    }
+    puts [format "characterise: %.1f s in all" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# the result of one output edge at one slew among a copy's edges
+proc char::edge {copy slew edge label} {
+    foreach result $copy {
+        if {abs([dict get $result slew] - $slew * 1e-9) < 1e-15 && [dict get $result output] eq $edge} {
+            return $result
+        }
+    }
+    error "$label: no output $edge at [format %.4g $slew] ns"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,174 @@
+# Deck writing
+
+namespace eval decks {
+    variable here [file dirname [file normalize [info script]]]
+    variable time_step 10e-12
+    variable first_edge 0.2e-9
+}
+
+# fill a template from characterise/templates
+proc decks::fill {template values} {
+    variable here
+    set path [file join $here templates $template]
+    if {![file readable $path]} {
+        error "deck template $path missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set mapping {}
+    dict for {key value} $values {lappend mapping "{$key}" $value}
+    set text [string map $mapping $text]
+    if {[regexp {\{[A-Z]+\}} $text left]} {
+        error "deck template $template leaves $left unfilled"
+    }
+    return $text
+}
+
+# port order of a cell in its extracted netlist
+proc decks::ports {netlist cell label} {
+    if {![file readable $netlist]} {
+        error "$label: extracted netlist $netlist missing (run signoff extract)"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$label: $netlist does not define $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# full ramp time of a 20 to 80 percent slew
+proc decks::ramp {slew} {
+    expr {$slew / 0.6}
+}
+
+# input waveform: for each slew a rise, then a fall, each followed by its
+# window of ramp plus settle.  The PWL times are written in the deck
+# parameter settle, so one deck can rerun them for another load.
+proc decks::waveform {slews vdd} {
+    variable first_edge
+    set points [list 0 0]
+    set fixed $first_edge
+    set count 0
+    foreach slew $slews {
+        set ramp [decks::ramp $slew]
+        foreach {from to} [list 0 $vdd $vdd 0] {
+            lappend points "{[format %.6e $fixed]+$count*settle}" $from \
+                "{[format %.6e [expr {$fixed + $ramp}]]+$count*settle}" $to
+            set fixed [expr {$fixed + $ramp}]
+            incr count
+        }
+    }
+    return "PWL([join $points { }])"
+}
+
+# edges of the waveform for one settle time: {slew direction start end}
+proc decks::edges {slews settle} {
+    variable first_edge
+    set edges {}
+    set time $first_edge
+    foreach slew $slews {
+        set ramp [decks::ramp $slew]
+        foreach direction {rise fall} {
+            set end [expr {$time + $ramp + $settle}]
+            lappend edges [list $slew $direction $time $end]
+            set time $end
+        }
+    }
+    return $edges
+}
+
+# one copy of the cell for a side state, with its own supply and input
+proc decks::copy {cell ports pin side output group pwl vdd} {
+    set nodes {}
+    foreach port $ports {
+        if {$port eq $pin} {
+            lappend nodes in_$group
+        } elseif {$port eq $output} {
+            lappend nodes y_$group
+        } elseif {$port eq "VDD"} {
+            lappend nodes vdd_$group
+        } elseif {$port eq "VSS"} {
+            lappend nodes 0
+        } elseif {[dict exists $side $port]} {
+            lappend nodes [expr {[dict get $side $port] ? "hi" : "0"}]
+        } else {
+            lappend nodes nc_${group}_$port
+        }
+    }
+    return [list "VDD_$group vdd_$group 0 $vdd" "VIN_$group in_$group 0 $pwl" \
+        "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]
+}
+
+# ngspice options shared by every deck
+proc decks::options {} {
+    return "reltol=1e-3 itl4=50"
+}
+
+# transient deck: one copy per side state in groups; the seven slews run
+# as successive edges, once for each load, with that load's settle time
+# and maximum time step
+proc decks::transient {job} {
+    variable time_step
+    dict with job {}
+    set pwl [decks::waveform $slews $vdd]
+    set sources {}
+    set instances {}
+    set vectors {}
+    set group 0
+    foreach state $groups {
+        set lines [decks::copy $cell $ports $pin $state $output $group $pwl $vdd]
+        lappend sources {*}[lrange $lines 0 1]
+        lappend instances {*}[lrange $lines 2 3]
+        lappend vectors "v(in_$group)" "i(VIN_$group)" "v(y_$group)" "i(VDD_$group)"
+        incr group
+    }
+    set runs {}
+    set all_edges {}
+    set index 0
+    foreach load $loads settle $settles step $steps {
+        set edges [decks::edges $slews $settle]
+        lappend all_edges $edges
+        set stop [expr {[lindex $edges end 3] + 5 * $step}]
+        lappend runs "alterparam settle=[format %.6e $settle]" "alterparam load=[format %.6e [expr {$load * 1e-12}]]" \
+            "reset" "tran [format %.3e $step] [format %.6e $stop] 0 [format %.3e $step]" \
+            "wrdata data_$index.txt [join $vectors { }]" "destroy all"
+        incr index
+    }
+    set text [decks::fill table.sp [dict create \
+        TITLE $title MODEL $model TEMP $temp OPTIONS [decks::options] NETLIST $netlist \
+        VDD $vdd SOURCES [join $sources "\n"] INSTANCES [join $instances "\n"] \
+        SETTLE [format %.6e [lindex $settles 0]] LOAD [format %.6e [expr {[lindex $loads 0] * 1e-12}]] \
+        RUNS [join $runs "\n"]]]
+    return [list $text $all_edges]
+}
+
+# DC deck: one copy per full input assignment, each on its own supply
+proc decks::leakage {job} {
+    dict with job {}
+    set instances {}
+    set prints {}
+    set index 0
+    foreach values $states {
+        set nodes {}
+        foreach port $ports {
+            if {$port eq "VDD"} {
+                lappend nodes vdd_$index
+            } elseif {$port eq "VSS"} {
+                lappend nodes 0
+            } elseif {[dict exists $values $port]} {
+                lappend nodes [expr {[dict get $values $port] ? "hi" : "0"}]
+            } else {
+                lappend nodes nc_${index}_$port
+            }
+        }
+        lappend instances "VDD_$index vdd_$index 0 $vdd" "XDUT_$index [join $nodes { }] $cell"
+        lappend prints "print i(VDD_$index)"
+        incr index
+    }
+    decks::fill leakage.sp [dict create \
+        TITLE $title MODEL $model TEMP $temp OPTIONS [decks::options] NETLIST $netlist \
+        VDD $vdd INSTANCES [join $instances "\n"] PRINTS [join $prints "\n"]]
+}
