@@ -1,0 +1,99 @@
+Characterisation
+================
+
+The library's Liberty files, lib/jms_CORNER.lib, are written by the project's
+own characteriser, characterise/characterise.tcl. It reads the netlists that
+``signoff extract`` writes to build/extracted/CELL.spice, the same netlists
+that sign-off simulates, writes ngspice decks from the templates in
+characterise/templates, runs them in batch mode and writes one Liberty file per
+corner. ``make`` builds them under build/lib, and ``make lib`` copies them to
+lib/, where they are committed. Sign-off holds the committed files equal to
+the rebuilt ones within 1% or 0.5 ps.
+
+Corners
+-------
+
+======================  ======  ==========  ===========
+Corner                  Models  Supply (V)  Temperature
+======================  ======  ==========  ===========
+typ_1p20V_25C           mos_tt  1.20        25 C
+slow_1p08V_125C         mos_ss  1.08        125 C
+fast_1p32V_m40C         mos_ff  1.32        -40 C
+======================  ======  ==========  ===========
+
+Tables
+------
+
+Every table has seven input transitions, the kit's own index from 18.6 ps to
+2.507 ns, and seven loads, the kit's shape from 1 fF up to the cell's
+max_capacitance (0.3 pF for jms_mux2_1, 0.6 pF for jms_mux2_2). The input is
+a straight ramp. Delays are taken at 50% and transitions between 20% and 80%
+of the supply, as in the kit's Liberty.
+
+The arcs of a cell follow from its function. For each input pin every state
+of the other inputs that makes the output follow the pin is a side state. A
+scan deck runs every side state of the arc at the first, middle and last input
+transition, each at the middle and the heaviest load. The state that is
+slowest at the middle point is kept, and so is any other state that is more
+than 1% slower than every kept state at another scanned point. Each table
+point then takes the slowest kept state. Liberty carries one timing group per
+related pin with no ``when``, so its delay must be that of the slowest state.
+
+The table deck holds one copy of the cell for each kept state. Its seven input
+transitions run as successive edges, a rise and then a fall for each, and the
+deck runs this transient once for each load (the load and the settling time
+are deck parameters, changed between runs). Each run waits after every edge
+for its own load's settling time, which is interpolated from the scan, so a
+light load does not wait as long as the heaviest one. The maximum time step
+is 10 ps for the three lightest loads, 15 ps for the next two and 20 ps for
+the two heaviest. An output that is not within 2% of its rail at the end of a
+window stops the analysis, and the deck runs again with twice the settling
+time.
+
+Power and capacitance
+---------------------
+
+======================  ====================================================
+Figure                  How it is taken
+======================  ====================================================
+Pin capacitance         charge drawn from the pin's source over an edge,
+                        divided by the supply, at the fastest transition and
+                        the lightest load (rise and fall apart)
+Leakage                 supply current of a DC operating point in every
+                        input state, times the supply
+Internal energy         supply energy over each edge's window, less the
+                        leakage over that window and, for a rising output,
+                        the load's C V\ :sup:`2`
+======================  ====================================================
+
+tests/second_check.test takes one value of each again with a deck of its own,
+measured by ngspice's ``.meas``, and compares it with the typical Liberty. In
+the ``make test`` run of this issue's final commit it printed the following.
+
+================================  =========  =================
+Figure                            Liberty    Second simulation
+================================  =========  =================
+jms_mux2_1 A0 rise capacitance    3.478 fF   3.480 fF
+jms_mux2_1 leakage, inputs low    246.4 pW   261.0 pW
+jms_mux2_1 A0 rise plus fall      16.8 fJ    17.6 fJ
+energy at 96.6 ps and 23.4 fF
+================================  =========  =================
+
+The leakage check uses the schematic netlist, so it differs from the extracted
+one by the parasitics' share only. The tolerances are 10%, 10% and 15%.
+
+Running
+-------
+
+Each ngspice runs in a folder of its own under build/characterise, with the
+kit's .spiceinit and two more lines: ``set num_threads=1`` and
+``set rndseed=1``. OMP_NUM_THREADS=1 alone is not enough, because ngspice sets
+its own OpenMP thread count, two by default. On a deck of seven copies of
+jms_mux2_1 it took 113 s of CPU in 58 s with OMP_NUM_THREADS=1, and 80 s of
+CPU in 81 s with ``num_threads=1`` as well. The characteriser starts as many
+ngspice processes as there are cores, or as many as JMS_JOBS gives.
+
+The characteriser prints the ngspice time of each cell and corner and the
+whole time. A failed measure, a missing data file, an unparsed line or an
+output that never switches stops it with a message that names the cell, the
+arc and the corner.

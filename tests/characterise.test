@@ -1,0 +1,166 @@
+# Characteriser
+
+set argv0 ""
+source characterise/characterise.tcl
+
+# synthetic wrdata file: input ramp at 1 ns, output ramp 100 ps later
+proc write_data {path {rows 400}} {
+    set channel [open $path w]
+    puts $channel " time v(in_0) i(VIN_0) v(y_0) i(VDD_0)"
+    for {set index 0} {$index < $rows} {incr index} {
+        set time [expr {$index * 10e-12}]
+        set input [expr {min(1.2, max(0.0, ($time - 1e-9) / 100e-12 * 1.2))}]
+        set output [expr {min(1.2, max(0.0, ($time - 1.1e-9) / 100e-12 * 1.2))}]
+        puts $channel [format " %.8e %.8e %.8e %.8e %.8e" $time $input -1e-6 $output -2e-6]
+    }
+    close $channel
+}
+
+set folder [file join [tcltest::temporaryDirectory] characterise]
+file mkdir $folder
+set data_path [file join $folder data_0.txt]
+write_data $data_path
+set data [measure::read_data $data_path probe]
+set times [measure::column $data time probe]
+set output [measure::column $data v(y_0) probe]
+
+# crossings at the window edges: output reaches 0.6 V at 1.15 ns
+test char-crossing-1 {crossing just inside the window end is found} -body {
+    format %.4g [measure::crossing $times $output 1.0e-9 1.151e-9 0.6 rise probe]
+} -result 1.15e-09
+
+test char-crossing-2 {crossing just past the window end fails} -body {
+    measure::crossing $times $output 1.0e-9 1.149e-9 0.6 rise probe
+} -returnCodes error -match glob -result {probe: no rise crossing*}
+
+test char-crossing-3 {crossing just inside the window start is found} -body {
+    format %.4g [measure::crossing $times $output 1.149e-9 2e-9 0.6 rise probe]
+} -result 1.15e-09
+
+test char-crossing-4 {crossing just before the window start fails} -body {
+    measure::crossing $times $output 1.151e-9 2e-9 0.6 rise probe
+} -returnCodes error -match glob -result {probe: no rise crossing*}
+
+test char-crossing-5 {falling crossing of a rising wave fails} -body {
+    measure::crossing $times $output 0 3e-9 0.6 fall probe
+} -returnCodes error -match glob -result {probe: no fall crossing*}
+
+# slowest side state
+test char-slowest-1 {greater delay second} -body {
+    measure::slowest {first 1.0e-10 second 1.2e-10} probe
+} -result second
+
+test char-slowest-2 {greater delay first} -body {
+    measure::slowest {first 1.2e-10 second 1.0e-10} probe
+} -result first
+
+test char-slowest-3 {equal delays keep the first} -body {
+    measure::slowest {first 1.0e-10 second 1.0e-10} probe
+} -result first
+
+test char-slowest-4 {no state} -body {
+    measure::slowest {} probe
+} -returnCodes error -result {probe: no side state to choose from}
+
+test char-slowest-5 {garbled delay} -body {
+    measure::slowest {first 1e-10 second abc} probe
+} -returnCodes error -result {probe: delay 'abc' of state second is no number}
+
+# integral and value
+test char-integral-1 {supply charge of a constant current} -body {
+    format %.4g [measure::integral $times [measure::column $data i(VDD_0) probe] 1e-9 2e-9 probe]
+} -result -2e-15
+
+test char-integral-2 {window past the data fails} -body {
+    measure::integral $times $output 1e-9 5e-9 probe
+} -returnCodes error -match glob -result {probe: data ends before*}
+
+# damaged simulation output names cell, arc and corner
+set label "jms_mux2_1 A0->X typ_1p20V_25C"
+
+test char-data-1 {missing output} -body {
+    measure::read_data [file join $folder absent.txt] $label
+} -returnCodes error -match glob -result "$label: no simulation data*"
+
+test char-data-2 {truncated line} -body {
+    set path [file join $folder truncated.txt]
+    file copy -force $data_path $path
+    set channel [open $path a]
+    puts -nonewline $channel " 4.0e-09 1.2"
+    close $channel
+    measure::read_data $path $label
+} -returnCodes error -match glob -result "$label: line 402 of * has 2 values, expected 5"
+
+test char-data-3 {garbled value} -body {
+    set path [file join $folder garbled.txt]
+    file copy -force $data_path $path
+    set channel [open $path a]
+    puts $channel " 4.0e-09 1.2 -1e-6 nan(x) -2e-6"
+    close $channel
+    measure::read_data $path $label
+} -returnCodes error -match glob -result "$label: line 402 of * holds 'nan(x)', no number"
+
+test char-data-4 {missing vector} -body {
+    measure::column $data v(y_1) $label
+} -returnCodes error -result "$label: vector v(y_1) missing from the simulation data"
+
+test char-data-5 {header only} -body {
+    set path [file join $folder empty.txt]
+    set channel [open $path w]
+    puts $channel " time v(in_0)"
+    close $channel
+    measure::read_data $path $label
+} -returnCodes error -match glob -result "$label: * holds no data rows"
+
+test char-leakage-1 {supply current missing from the output} -body {
+    set path [file join $folder out.txt]
+    set channel [open $path w]
+    puts $channel "i(vdd_0) = -2.0e-10"
+    close $channel
+    analyse::leakage $path 2 1.2 "jms_mux2_1 leakage typ_1p20V_25C"
+} -returnCodes error -result "jms_mux2_1 leakage typ_1p20V_25C: supply current of state 1 missing from [file join $folder out.txt]"
+
+test char-leakage-2 {power from the supply current} -body {
+    format %.4g [lindex [analyse::leakage [file join $folder out.txt] 1 1.2 probe] 0]
+} -result 2.4e-10
+
+# a whole copy: output edge, delay and settling
+test char-copy-1 {delay of the synthetic rise} -body {
+    set results [analyse::copy $data 0 {{100e-12 rise 0.9e-9 3.9e-9}} 0.01 1.2 probe]
+    format %.4g [dict get [lindex $results 0] delay]
+} -result 1e-10
+
+test char-copy-2 {output still moving at the window end} -body {
+    analyse::copy $data 0 {{100e-12 rise 0.9e-9 1.17e-9}} 0.01 1.2 probe
+} -returnCodes error -match glob -result {probe*: output not settled by the end of its window}
+
+# missing extracted netlist names cell, arc and corner
+test char-netlist-1 {missing extracted netlist} -body {
+    set saved $char::root
+    set char::root $folder
+    set options [dict create work $folder]
+    set arc [dict create pin A0 output X states {{{A1 0 S 0} positive}} sense positive_unate]
+    catch {char::scan_job jms_mux2_1 $arc typ_1p20V_25C 1} message
+    set char::root $saved
+    set message
+} -match glob -result "jms_mux2_1 A0->X typ_1p20V_25C: extracted netlist * missing (run signoff extract)"
+
+# logic of the mux
+test char-logic-1 {mux2 arcs and senses} -body {
+    lmap arc [char::arcs jms_mux2_1] {list [dict get $arc pin] [dict get $arc sense] [llength [dict get $arc states]]}
+} -result {{A0 positive_unate 2} {A1 positive_unate 2} {S non_unate 2}}
+
+test char-logic-2 {function naming no input} -body {
+    logic::expression {(!S*A0)+(S*B)} {A0 A1 S}
+} -returnCodes error -result {function '(!S*A0)+(S*B)' names B, which is no input}
+
+test char-loads-1 {load index ends at max_capacitance} -body {
+    set loads [char::loads jms_mux2_2]
+    list [lindex $loads 0] [format %.4g [lindex $loads end]] [llength $loads]
+} -result {0.001 0.6 7}
+
+test char-liberty-1 {table of the wrong size} -body {
+    liberty::table cell_rise delay_probe {1 2} {1 2 3} {{1 2 3}} 0
+} -returnCodes error -result {liberty: cell_rise table has 1 rows, expected 2}
+
+file delete -force $folder

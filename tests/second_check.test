@@ -1,0 +1,114 @@
+# Second simulation of capacitance, leakage and energy
+
+# Each figure that sign-off compares only within a factor of 1.35 is taken
+# once more by a deck of its own, measured by ngspice's .meas, and must agree
+# with the typical Liberty within a tolerance well under a factor of 2.
+source characterise/liberty_read.tcl
+
+set folder [file join [tcltest::temporaryDirectory] second]
+file delete -force $folder
+file mkdir $folder
+set liberty [libread::parse lib/jms_typ_1p20V_25C.lib]
+set cell [lindex [libread::children $liberty cell jms_mux2_1] 0]
+set netlist [file normalize build/extracted/jms_mux2_1.spice]
+
+# run one deck with the kit's models at typ; returns the measures
+proc run_deck {name body} {
+    global folder env
+    set deck [file join $folder $name.sp]
+    set init [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set text [read $init]
+    close $init
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "$text\nset num_threads=1"
+    close $channel
+    set channel [open $deck w]
+    puts $channel "* second check $name\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n$body\n.end"
+    close $channel
+    set output [exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp 2>&1"]
+    set measures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set measures $key $value
+        }
+    }
+    return $measures
+}
+
+# true when two values agree within a share of the second
+proc agrees {value reference share} {
+    expr {abs($value - $reference) <= $share * abs($reference)}
+}
+
+test second-capacitance-1 {A0 capacitance against a slow ramp and .meas} -body {
+    set measures [run_deck capacitance "
+.include $netlist
+VDD vdd 0 1.2
+VA0 a0 0 PWL(0 0 1n 0 1.1n 1.2 5n 1.2)
+XDUT x a0 0 0 vdd 0 jms_mux2_1
+CL x 0 1f
+.control
+tran 1p 5n 0 5p
+meas tran charge INTEG i(VA0) FROM=0.9n TO=4.9n
+quit
+.endc"]
+    set simulated [expr {-[dict get $measures charge] / 1.2 * 1e12}]
+    set pin [lindex [libread::children $cell pin A0] 0]
+    set stated [libread::attribute $pin rise_capacitance]
+    puts "A0 rise capacitance: Liberty [format %.4g $stated] pF, second simulation [format %.4g $simulated] pF"
+    agrees $stated $simulated 0.10
+} -result 1
+
+test second-leakage-1 {leakage of one state on the schematic netlist} -body {
+    set channel [open cells/jms_mux2_1/jms_mux2_1.cdl]
+    set schematic [regsub -all -line {^M} [read $channel] XM]
+    close $channel
+    set measures [run_deck leakage "
+$schematic
+VDD vdd 0 1.2
+XDUT x 0 0 0 vdd 0 jms_mux2_1
+.control
+op
+let supply = -i(VDD)
+print supply
+quit
+.endc"]
+    set simulated [expr {[dict get $measures supply] * 1.2 * 1e12}]
+    set stated ""
+    foreach group [libread::children $cell leakage_power] {
+        if {[libread::attribute $group when] eq "!A0&!A1&!S"} {
+            set stated [libread::attribute $group value]
+        }
+    }
+    puts "leakage with all inputs low: Liberty [format %.4g $stated] pW, second simulation [format %.4g $simulated] pW"
+    agrees $stated $simulated 0.10
+} -result 1
+
+test second-energy-1 {A0 rise plus fall energy at one table point} -body {
+    set pin [lindex [libread::children $cell pin X] 0]
+    set power [lindex [libread::children $pin internal_power] 0]
+    if {[libread::attribute $power related_pin] ne "A0"} {error "first internal_power is not from A0"}
+    set rise [lindex [libread::values [lindex [libread::children $power rise_power] 0]] 1 1]
+    set fall [lindex [libread::values [lindex [libread::children $power fall_power] 0]] 1 1]
+    set load 0.0234e-12
+    set ramp [expr {0.0966e-9 / 0.6}]
+    set measures [run_deck energy "
+.include $netlist
+VDD vdd 0 1.2
+VA0 a0 0 PWL(0 0 1n 0 [expr {1e-9 + $ramp}] 1.2 6n 1.2 [expr {6e-9 + $ramp}] 0 12n 0)
+XDUT x a0 0 0 vdd 0 jms_mux2_1
+CL x 0 $load
+.control
+tran 1p 12n 0 5p
+let power = -1.2 * i(VDD)
+meas tran total INTEG power FROM=1n TO=11n
+meas tran static FIND power AT=0.9n
+quit
+.endc"]
+    set simulated [expr {([dict get $measures total] - [dict get $measures static] * 10e-9 - $load * 1.44) * 1e12}]
+    set stated [expr {$rise + $fall}]
+    puts "A0 rise plus fall energy: Liberty [format %.4g $stated] pJ, second simulation [format %.4g $simulated] pJ"
+    agrees $stated $simulated 0.15
+} -result 1
+
+file delete -force $folder

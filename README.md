@@ -37,11 +37,14 @@ machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell: GDS, Magic views and cell LEF under build/, the library LEF build/lef/jms.lef, and the schematic checks |
+| `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists, Liberty at the three corners and the Verilog models, after checking each schematic |
 | `make test` | builds, runs `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
 
-After a layout change, run `make lef` and commit lef/jms.lef, because sign-off
-holds the committed abstract equal to the rebuilt one.
+The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
+After a change, refresh them with `make lef`, `make lib` and `make verilog`
+and commit them, because sign-off holds each one equal to the rebuilt one.
+Characterisation takes a few minutes; it runs as many ngspice processes as
+there are cores, or as many as the environment variable JMS_JOBS gives.
 
 ## Layout
 
@@ -63,6 +66,14 @@ shared lock, which you change only by asking for it. Open items stand in
 signoff/pending, one row each with its reason. Rows keyed `jms:` are checks
 of the run, and rows keyed `plan:` are cells, rows and faults of the plan that
 are not built yet.
+
+## Liberty and Verilog
+
+lib/jms_CORNER.lib comes from the project's characteriser, described in
+doc/characterisation.rst. The corners are those of the kit's Liberty:
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. verilog/jms.v holds the
+functional models of verilog/jms_functions.v with specify delays taken from
+the typical Liberty at its second input transition and second load.
 
 The plan's review and what covers each finding are kept in
 doc/design_review.rst.
