@@ -48,7 +48,7 @@ build/verilog/jms.v: verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib cha
 	@mkdir -p build/verilog
 	@tclsh characterise/specify.tcl verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib $@
 
-# committed views, refreshed by hand after a change
+# committed views: refresh after a change and commit
 lib: $(LIBS)
 	cp $(LIBS) lib/
 

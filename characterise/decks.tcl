@@ -80,24 +80,31 @@ proc decks::edges {slews settle} {
     return $edges
 }
 
-# one copy of the cell for a side state, with its own supply and input
-proc decks::copy {cell ports pin side output group pwl vdd} {
+# nodes of one copy: the driven pin, its output, its own supply, the other
+# inputs tied high or low, and any other port left open
+proc decks::nodes {ports pin output values tag} {
     set nodes {}
     foreach port $ports {
         if {$port eq $pin} {
-            lappend nodes in_$group
+            lappend nodes in_$tag
         } elseif {$port eq $output} {
-            lappend nodes y_$group
+            lappend nodes y_$tag
         } elseif {$port eq "VDD"} {
-            lappend nodes vdd_$group
+            lappend nodes vdd_$tag
         } elseif {$port eq "VSS"} {
             lappend nodes 0
-        } elseif {[dict exists $side $port]} {
-            lappend nodes [expr {[dict get $side $port] ? "hi" : "0"}]
+        } elseif {[dict exists $values $port]} {
+            lappend nodes [expr {[dict get $values $port] ? "hi" : "0"}]
         } else {
-            lappend nodes nc_${group}_$port
+            lappend nodes nc_${tag}_$port
         }
     }
+    return $nodes
+}
+
+# one copy of the cell for a side state, with its own supply and input
+proc decks::copy {cell ports pin side output group pwl vdd} {
+    set nodes [decks::nodes $ports $pin $output $side $group]
     return [list "VDD_$group vdd_$group 0 $vdd" "VIN_$group in_$group 0 $pwl" \
         "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]
 }
@@ -152,18 +159,7 @@ proc decks::leakage {job} {
     set prints {}
     set index 0
     foreach values $states {
-        set nodes {}
-        foreach port $ports {
-            if {$port eq "VDD"} {
-                lappend nodes vdd_$index
-            } elseif {$port eq "VSS"} {
-                lappend nodes 0
-            } elseif {[dict exists $values $port]} {
-                lappend nodes [expr {[dict get $values $port] ? "hi" : "0"}]
-            } else {
-                lappend nodes nc_${index}_$port
-            }
-        }
+        set nodes [decks::nodes $ports "" "" $values $index]
         lappend instances "VDD_$index vdd_$index 0 $vdd" "XDUT_$index [join $nodes { }] $cell"
         lappend prints "print i(VDD_$index)"
         incr index

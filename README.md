@@ -54,8 +54,8 @@ numbers of frame/frame.tcl (rails, NWell, tracks, pins and contacts), which
 hold every number of the slice frame once. The mux2 pair shares
 cells/jms_mux2_1/mux2.tcl.
 
-The schematics, cells/NAME/NAME.cdl, are written by hand as source and never
-derived from the layout. `make` reads each one with frame/check_cdl.tcl and
+The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
+the layout. `make` reads each one with frame/check_cdl.tcl and
 stops, naming the file and line, on anything it can't account for.
 
 ## Sign-off
