@@ -5,8 +5,9 @@ namespace eval analyse {
     variable settled 0.02
 }
 
-# delay, transition and energy of every edge of one copy
-proc analyse::copy {data group edges load_pf vdd label} {
+# delay, transition and energy of every edge of one copy; leakage gives the
+# DC supply power after a rise and after a fall of the input
+proc analyse::copy {data group edges load_pf vdd leakage label} {
     variable settled
     set times [measure::column $data time $label]
     set input [measure::column $data "v(in_$group)" $label]
@@ -39,13 +40,13 @@ proc analyse::copy {data group edges load_pf vdd label} {
         set at_first [measure::crossing $times $output $start $end $first $out $where]
         set at_second [measure::crossing $times $output $start $end $second $out $where]
 
-        # supply energy less leakage and the load's own charge
+        # Supply energy less the DC leakage of the state after the edge, and
+        # less what the supply gave the load within this window, because an
+        # output tail that runs past the window end belongs to no edge.
         set drawn [expr {-$vdd * [measure::integral $times $supply $start $end $where]}]
-        set leak_start [expr {-$vdd * [measure::value_at $times $supply $start $where]}]
-        set leak_end [expr {-$vdd * [measure::value_at $times $supply $end $where]}]
-        set energy [expr {$drawn - 0.5 * ($leak_start + $leak_end) * ($end - $start)}]
+        set energy [expr {$drawn - [dict get $leakage $direction] * ($end - $start)}]
         if {$out eq "rise"} {
-            set energy [expr {$energy - $load_pf * 1e-12 * $vdd * $vdd}]
+            set energy [expr {$energy - $load_pf * 1e-12 * $vdd * ($after - $before)}]
         }
 
         # time from the edge until the output stays within the settling band

@@ -11,9 +11,14 @@ namespace eval char {
     variable root [file dirname $::here]
     variable scan_slew 3
     variable scan_load 3
+    variable leakage
 
     # a second state is kept where it is this much slower than the first
     variable keep_margin 0.01
+
+    # largest time step; the truncation error control takes smaller ones
+    # wherever an output moves
+    variable max_step 100e-12
 }
 
 # command line: -out FOLDER -cells {..} -corners {..}
@@ -108,16 +113,18 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
     return $job
 }
 
-# scan deck: every state, the middle and heaviest loads, three slews
+# scan deck: every state, the middle, lightest and heaviest loads, three slews
 proc char::scan_job {cell arc corner stretch} {
     variable scan_slew
     variable scan_load
     set loads [char::loads $cell]
     set scan_slews [list [lindex $::slews 0] [lindex $::slews $scan_slew] [lindex $::slews end]]
-    set heavy [expr {$stretch * [dict get $::corners $corner settle] * 1e-9 * [lindex $loads end] / 0.3}]
+    set heavy [expr {$stretch * [dict get $::corners $corner settle] * 1e-9}]
     set middle [expr {$heavy * [lindex $loads $scan_load] / [lindex $loads end] + $stretch * 0.3e-9}]
+    set light [expr {$stretch * 0.3e-9}]
     set job [char::transient_job scan $cell $arc $corner [dict get $arc states] $scan_slews \
-        [list $middle $heavy] [list [lindex $loads $scan_load] [lindex $loads end]] {10e-12 10e-12}]
+        [list $middle $light $heavy] [list [lindex $loads $scan_load] [lindex $loads 0] [lindex $loads end]] \
+        [list $char::max_step $char::max_step $char::max_step]]
     dict set job scan_slews $scan_slews
     return $job
 }
@@ -129,19 +136,13 @@ proc char::table_windows {cell middle heavy} {
     set loads [char::loads $cell]
     set low [lindex $loads $scan_load]
     set high [lindex $loads end]
-    set settles {}
-    set steps {}
-    set index 0
+        set settles {}
     foreach load $loads {
         set settle [expr {$middle + ($heavy - $middle) * ($load - $low) / ($high - $low)}]
         set settle [expr {max($settle, 0.3 * $middle, 0.1e-9)}]
         lappend settles [expr {1.15 * $settle + 0.05e-9}]
-
-        # heavier loads switch slowly, so they take longer steps
-        lappend steps [expr {$index <= 2 ? 10e-12 : ($index <= 4 ? 15e-12 : 20e-12)}]
-        incr index
     }
-    return [list $settles $steps]
+    return [list $settles [lrepeat [llength $loads] $char::max_step]]
 }
 
 # output edges of every copy of every group in a finished transient job
@@ -157,9 +158,25 @@ proc char::results {job} {
     set found {}
     set group 0
     foreach state [dict get $job states] {
+
+        # DC power of the states after a rise and after a fall of the pin
+        set side [lindex $state 0]
+        set pin [dict get $job pin]
+        set listed $char::leakage([dict get $job cell],[dict get $job corner])
+        set powers {}
+        foreach {direction value} {rise 1 fall 0} {
+            set values [dict merge $side [dict create $pin $value]]
+            set when [logic::when [concat {*}[lmap input [dict get $::cells [dict get $job cell] inputs] {
+                list $input [dict get $values $input]}]]]
+            if {![dict exists $listed $when]} {
+                error "[dict get $job label]: no leakage for state $when"
+            }
+            dict set powers $direction [dict get $listed $when]
+        }
+
         set copies {}
         foreach data $datas load [dict get $job loads] edges [dict get $job edges] {
-            lappend copies [analyse::copy $data $group $edges $load $vdd \
+            lappend copies [analyse::copy $data $group $edges $load $vdd $powers \
                 "[dict get $job label], [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
         }
         set charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] $vdd \
@@ -207,6 +224,21 @@ proc char::main {arguments} {
     puts "characterise: [llength $jobs] scan decks and [llength $leakage_jobs] leakage decks on [run::cores] processes"
     set seconds [run::all [concat $jobs $leakage_jobs]]
 
+    # leakage in every input state, which the energies need too
+    variable leakage
+    set figures [dict create]
+    foreach job $leakage_jobs {
+        set states [dict get $job states]
+        set powers [analyse::leakage [file join [dict get $job folder] out.txt] [llength $states] \
+            [dict get $job vdd] [dict get $job label]]
+        set listed {}
+        foreach state $states power $powers {
+            lappend listed [logic::when $state] $power
+        }
+        set leakage([dict get $job cell],[dict get $job corner]) $listed
+        dict set figures "[dict get $job cell] [dict get $job corner]" leakage $listed
+    }
+
     # rerun a scan whose outputs did not settle, with twice the windows
     set scans {}
     set index 0
@@ -238,12 +270,12 @@ proc char::main {arguments} {
         set states [dict get $job states]
         set points {}
         foreach slew [dict get $job scan_slews] {
-            foreach load_index {0 1} {lappend points [list $slew $load_index]}
+            foreach load_index {0 1 2} {lappend points [list $slew $load_index]}
         }
         set middle [list [lindex $::slews $scan_slew] 0]
         set points [linsert [lsearch -all -inline -not -exact $points $middle] 0 $middle]
         set kept_here {}
-        set settle {0 0}
+        set settle {0 0 0}
         foreach edge {rise fall} {
             foreach point $points {
                 lassign $point slew load_index
@@ -266,7 +298,7 @@ proc char::main {arguments} {
         set kept [lmap index $kept_here {lindex $states $index}]
         set kept [lsort -unique $kept]
         set cell [dict get $job cell]
-        lassign [char::table_windows $cell {*}$settle] settles steps
+        lassign [char::table_windows $cell [lindex $settle 0] [lindex $settle 2]] settles steps
         lappend table_jobs [char::transient_job table $cell [dict get $job arc] [dict get $job corner] \
             $kept $::slews $settles [char::loads $cell] $steps]
     }
@@ -279,7 +311,6 @@ proc char::main {arguments} {
 
     # gather each cell's figures per corner; a table whose outputs did not
     # settle runs again with twice the settle times
-    set figures [dict create]
     foreach job $table_jobs {
         set cell [dict get $job cell]
         set corner [dict get $job corner]
@@ -338,18 +369,6 @@ proc char::main {arguments} {
             error "[dict get $job label]: input charge missing"
         }
         dict set figures "$cell $corner" capacitance [dict get $arc pin] $values
-    }
-
-    # leakage in every input state
-    foreach job $leakage_jobs {
-        set states [dict get $job states]
-        set powers [analyse::leakage [file join [dict get $job folder] out.txt] [llength $states] \
-            [dict get $job vdd] [dict get $job label]]
-        set leakage {}
-        foreach state $states power $powers {
-            lappend leakage [logic::when $state] $power
-        }
-        dict set figures "[dict get $job cell] [dict get $job corner]" leakage $leakage
     }
 
     # one Liberty file per corner

@@ -1,7 +1,8 @@
 # Characterisation corners
 
 # name, device corner, supply (V) and temperature (C), as the kit's Liberty;
-# settle is a first guess (ns) of the time an output takes to settle at 0.3 pF
+# settle is a first guess (ns) of the time an output takes to settle at the
+# cell's max_capacitance
 set corners {
     typ_1p20V_25C   {model mos_tt vdd 1.20 temp 25 settle 3.5}
     slow_1p08V_125C {model mos_ss vdd 1.08 temp 125 settle 5.5}

@@ -109,9 +109,11 @@ proc decks::copy {cell ports pin side output group pwl vdd} {
         "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]
 }
 
-# ngspice options shared by every deck
+# ngspice options shared by every deck.  A tight truncation error (trtol,
+# chgtol) holds the step short wherever a node moves and lets it grow to the
+# maximum step elsewhere.
 proc decks::options {} {
-    return "reltol=1e-3 itl4=50"
+    return "reltol=1e-3 chgtol=1e-16 trtol=0.5 itl4=50"
 }
 
 # transient deck: one copy per side state in groups; the seven slews run
@@ -140,7 +142,7 @@ proc decks::transient {job} {
         lappend all_edges $edges
         set stop [expr {[lindex $edges end 3] + 5 * $step}]
         lappend runs "alterparam settle=[format %.6e $settle]" "alterparam load=[format %.6e [expr {$load * 1e-12}]]" \
-            "reset" "tran [format %.3e $step] [format %.6e $stop] 0 [format %.3e $step]" \
+            "reset" "tran [format %.3e [expr {$step / 10}]] [format %.6e $stop] 0 [format %.3e $step]" \
             "wrdata data_$index.txt [join $vectors { }]" "destroy all"
         incr index
     }

@@ -80,8 +80,10 @@ proc run::start {job} {
     variable started
     global env
     set folder [dict get $job folder]
+    # The shell reports ngspice's end on a line of its own, because the pipe's
+    # end of file can wait for other children that hold a copy of it.
     set command [list env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 PDK_ROOT=$env(PDK_ROOT) \
-        sh -c "cd '$folder' && exec ngspice -b deck.sp > out.txt 2>&1"]
+        sh -c "cd '$folder' && ngspice -b deck.sp > out.txt 2>&1; echo ngspice-exit \$?"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     set started($folder) [clock milliseconds]
@@ -89,20 +91,25 @@ proc run::start {job} {
     incr active
 }
 
-# collect one finished ngspice
+# collect one finished ngspice from its exit line
 proc run::finish {channel folder} {
     variable active
     variable results
     variable started
-    read $channel
-    if {![eof $channel]} {return}
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^ngspice-exit (\d+)$} $line -> status]} {
+            set seconds [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
+            set results($folder) [list $status $seconds]
+            fconfigure $channel -blocking 1
+            catch {close $channel}
+            incr active -1
+            return
+        }
     }
-    set seconds [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
-    set results($folder) [list $status $seconds]
-    incr active -1
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        set results($folder) [list 1 [expr {([clock milliseconds] - $started($folder)) / 1000.0}]]
+        incr active -1
+    }
 }

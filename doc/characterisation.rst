@@ -33,22 +33,29 @@ of the supply, as in the kit's Liberty.
 The arcs of a cell follow from its function. For each input pin every state
 of the other inputs that makes the output follow the pin is a side state. A
 scan deck runs every side state of the arc at the first, middle and last input
-transition, each at the middle and the heaviest load. The state that is
-slowest at the middle point is kept, and so is any other state that is more
-than 1% slower than every kept state at another scanned point. Each table
+transition, each at the lightest, the middle and the heaviest load. The state
+that is slowest at the middle point is kept, and so is any other state that is
+more than 1% slower than every kept state at another scanned point. Each table
 point then takes the slowest kept state. Liberty carries one timing group per
 related pin with no ``when``, so its delay must be that of the slowest state.
+On the mux2 pair both data arcs keep both states, because the other data input
+slows the fall at light loads, and the select arc keeps both because its
+states trade places at slow input transitions.
 
 The table deck holds one copy of the cell for each kept state. Its seven input
 transitions run as successive edges, a rise and then a fall for each, and the
 deck runs this transient once for each load (the load and the settling time
 are deck parameters, changed between runs). Each run waits after every edge
 for its own load's settling time, which is interpolated from the scan, so a
-light load does not wait as long as the heaviest one. The maximum time step
-is 10 ps for the three lightest loads, 15 ps for the next two and 20 ps for
-the two heaviest. An output that is not within 2% of its rail at the end of a
-window stops the analysis, and the deck runs again with twice the settling
-time.
+light load does not wait as long as the heaviest one. An output that is not
+within 2% of its rail at the end of a window stops the analysis, and the deck
+runs again with twice the settling time.
+
+The decks use a tight truncation error (``trtol=0.5``, ``chgtol=1e-16``) with a
+maximum step of 100 ps. The step stays short wherever a node moves and grows
+where nothing does. On a deck of seven jms_mux2_1 copies, delays and
+transitions taken this way lay within 0.2 ps of a run with a 1 ps step, while
+a plain 10 ps step had put a 21 ps transition 0.6 ps high.
 
 Power and capacitance
 ---------------------
@@ -61,9 +68,10 @@ Pin capacitance         charge drawn from the pin's source over an edge,
                         the lightest load (rise and fall apart)
 Leakage                 supply current of a DC operating point in every
                         input state, times the supply
-Internal energy         supply energy over each edge's window, less the
-                        leakage over that window and, for a rising output,
-                        the load's C V\ :sup:`2`
+Internal energy         supply energy over each edge's window, less the DC
+                        leakage of the state after the edge over that window
+                        and, for a rising output, the supply voltage times
+                        the charge that the load took within the window
 ======================  ====================================================
 
 tests/second_check.test takes one value of each again with a deck of its own,

@@ -19,10 +19,11 @@ assigned before the cases are simulated.
 
 The tables give, for each finding, the failing case, its severity, the fix in
 the architecture, the test or run that covers it and whether that test or run
-exists in this repository. At present only ``signoff run signoff/jms.toml``
-exists, for jms_mux2_1, jms_mux2_2 and jms_tap_1, with drc, abutment (against
+exists in this repository. At present ``signoff run signoff/jms.toml``
+exists for jms_mux2_1, jms_mux2_2 and jms_tap_1, with drc, abutment (against
 the kit's neighbours in every flip and across shared rails), lvs, pex, lef,
-original, logic and rebuilt. Every test or run marked "not built yet" stands
+original, logic, liberty, arcs and rebuilt, and so does the characterisation
+step of .ci/run with its printed times. Every test or run marked "not built yet" stands
 in signoff/pending, where you will also find the rows named for the open
 cases.
 
@@ -93,7 +94,7 @@ Review of the plan
        for the slowest only, with all slews in one deck. Thread use is
        measured (architecture, Characterisation).
      - Characterisation time printed by .ci/run
-     - not built yet
+     - exists for the mux2 pair
    * - 7
      - The CI slots used the whole 60 minutes with nothing for installs, and
        a 1% bisection of toggle rate on the extracted slice needs about 108
@@ -285,3 +286,114 @@ were drawn.
        to give tapless cells a pSD strip on the VSS rail.
      - Abutment with the kit's neighbours
      - fails, listed in signoff/pending
+
+Found while characterising
+--------------------------
+
+Findings 1 to 3 were shown by ``signoff run signoff/jms.toml`` and by timed
+runs of the characteriser while the mux2 pair was characterised. They change
+the method of the architecture's Characterisation section, so the change was
+given, with the architecture, to a reviewer with no part in it, whose
+findings follow as 4 to 9. doc/characterisation.rst describes the method as
+it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The side state chosen at one middle slew and load is not the slowest
+       everywhere. S to X fall of jms_mux2_1 at the fast corner, 1263 ps and
+       108 fF, read 327.9 ps in the table against 372 ps from the other
+       state in the ``arcs`` re-simulation (-11.9%).
+     - high
+     - The scan deck runs every state at three slews and two loads. A state
+       more than 1% slower than every kept state at a scanned point is kept
+       too, and each table point takes the slowest kept state.
+     - ``arcs`` at the three corners
+     - exists, passes
+   * - 2
+     - With one copy per load in a deck, every copy waits for the heaviest
+       load's settling after each edge. The mux2 pair took 1085 s of ngspice
+       on 8 processes, which projects well past the 15-minute slot for
+       eleven cells on two cores.
+     - high
+     - One copy per kept state. The deck reruns its transient for each load,
+       with that load's settling time and time step (10 ps up to the third
+       load, then 15 ps and 20 ps). The pair took 335 s of ngspice on 8
+       processes and 304 s on 2.
+     - Characterisation time printed per cell and corner by ``make test``
+     - exists
+   * - 3
+     - OMP_NUM_THREADS=1 left ngspice on two threads: 113 s of CPU in 58 s on
+       a deck of seven jms_mux2_1 copies.
+     - medium
+     - Each run folder's .spiceinit sets ``num_threads=1``: 80 s of CPU in
+       81 s on the same deck. Finding 6 of the plan's review is covered by
+       this measurement.
+     - The characteriser's .spiceinit, and the step time of .ci/run
+     - exists
+   * - 4
+     - The scan looked only at the middle and heaviest loads. At 1 fF the
+       dropped state is the slower one on every data arc's fall: A1 to X
+       fall of jms_mux2_1 at typical, 18.6 ps, read 87.0 ps against 98.2 ps
+       (80 of 1,764 table points more than 5% and 2 ps low).
+     - high
+     - The scan adds the lightest load. That case now reads 98.2 ps.
+     - tests/second_check.test (second-delay-1), and ``arcs``
+     - exists, passes
+   * - 5
+     - Leakage was taken from the supply current at the window ends, which
+       on a heavy load is still the output's tail. 181 energy entries were
+       negative, for example -10.1 fJ against 7.6 fJ at the fast corner,
+       18.6 ps and 300 fF.
+     - high
+     - The DC leakage of the state after the edge is subtracted, and for a
+       rising output the supply voltage times the charge the load took
+       within the window.
+     - tests/second_check.test (second-energy-1, second-energy-2)
+     - exists, passes
+   * - 6
+     - A 10 ps maximum step put the lightest load's transitions high: S to X
+       rise of jms_mux2_1 at typical, 18.6 ps and 1 fF, read 21.02 ps
+       against 18.94 ps.
+     - medium
+     - A tight truncation error with a 100 ps maximum step. That case now
+       reads 19.09 ps against 18.93 ps in a second simulation.
+     - tests/second_check.test (second-transition-1), and ``arcs``
+     - exists, passes
+   * - 7
+     - Scaled from the pair's measured deck times, the planned cells came to
+       about 16.5 minutes on two processes against the 15-minute slot.
+     - medium
+     - With the changes above the pair takes 127 s on two processes (239 s
+       of ngspice). Scaled by arcs, states and cell size to the eleven
+       cells, that is about 13 minutes, which leaves little room for the
+       three-state decks still to come.
+     - The characterisation step time of .ci/run
+     - exists
+   * - 8
+     - The characteriser cannot yet serve three planned cells. jms_csmux_2's
+       S and S_N are scanned as free inputs, including states where they are
+       equal. jms_tinv_2 and jms_tinv_4 get no enable arcs, and a disable
+       edge cannot be measured. jms_enbuf_8's supply energy would stand under
+       both outputs.
+     - medium
+     - Open, to be built with those cells.
+     - plan:characterise:legal_pairs, three_state and two_outputs
+     - listed in signoff/pending
+   * - 9
+     - Per-deck times were credited late, when another ngspice ended,
+       because child processes held copies of each other's pipes.
+     - low
+     - The shell prints ngspice's exit on a line of its own, and the time is
+       taken when that line arrives.
+     - The times printed per cell and corner
+     - exists
+

@@ -126,12 +126,19 @@ test char-leakage-2 {power from the supply current} -body {
 
 # a whole copy: output edge, delay and settling
 test char-copy-1 {delay of the synthetic rise} -body {
-    set results [analyse::copy $data 0 {{100e-12 rise 0.9e-9 3.9e-9}} 0.01 1.2 probe]
+    set results [analyse::copy $data 0 {{100e-12 rise 0.9e-9 3.9e-9}} 0.01 1.2 {rise 0 fall 0} probe]
     format %.4g [dict get [lindex $results 0] delay]
 } -result 1e-10
 
+test char-copy-3 {energy less leakage and the load's charge in the window} -body {
+    # supply 2 uA for 3 ns at 1.2 V is 7.2 fJ; leakage of 1 uW takes 3 fJ; the
+    # 10 fF load takes 1.2 V x 10 fF x 1.2 V = 14.4 fJ
+    set results [analyse::copy $data 0 {{100e-12 rise 0.9e-9 3.9e-9}} 0.01 1.2 {rise 1e-6 fall 0} probe]
+    format %.4g [dict get [lindex $results 0] energy]
+} -result -1.02e-14
+
 test char-copy-2 {output still moving at the window end} -body {
-    analyse::copy $data 0 {{100e-12 rise 0.9e-9 1.17e-9}} 0.01 1.2 probe
+    analyse::copy $data 0 {{100e-12 rise 0.9e-9 1.17e-9}} 0.01 1.2 {rise 0 fall 0} probe
 } -returnCodes error -match glob -result {probe*: output not settled by the end of its window}
 
 # missing extracted netlist names cell, arc and corner

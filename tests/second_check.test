@@ -111,4 +111,83 @@ quit
     agrees $stated $simulated 0.15
 } -result 1
 
+# table value of a timing group of jms_mux2_1 at row and column
+proc table_value {related kind row column} {
+    global cell
+    set pin [lindex [libread::children $cell pin X] 0]
+    foreach timing [libread::children $pin timing] {
+        if {[libread::attribute $timing related_pin] eq $related} {
+            return [lindex [libread::values [lindex [libread::children $timing $kind] 0]] $row $column]
+        }
+    }
+    error "no $kind table from $related"
+}
+
+# A1 falls with A0 high; this side state was once dropped by the scan and ran
+# 11% slower than the table at the lightest load
+test second-delay-1 {A1 to X fall at 18.6 ps and 1 fF in the slower side state} -body {
+    set ramp [expr {0.0186e-9 / 0.6}]
+    set measures [run_deck delay "
+.include $netlist
+VDD vdd 0 1.2
+VHI hi 0 1.2
+VA1 a1 0 PWL(0 1.2 1n 1.2 [expr {1e-9 + $ramp}] 0 4n 0)
+XDUT x hi a1 hi vdd 0 jms_mux2_1
+CL x 0 1f
+.option reltol=1e-3 chgtol=1e-16 trtol=0.15
+.control
+tran 0.1p 4n 0 5p
+meas tran delay TRIG v(a1) VAL=0.6 FALL=1 TARG v(x) VAL=0.6 FALL=1
+quit
+.endc"]
+    set simulated [expr {[dict get $measures delay] * 1e9}]
+    set stated [table_value A1 cell_fall 0 0]
+    puts "A1 to X fall: Liberty [format %.4g $stated] ns, second simulation [format %.4g $simulated] ns"
+    agrees $stated $simulated 0.03
+} -result 1
+
+# S rises with A1 high and A0 low; a 10 ps step once gave 21 ps here
+test second-transition-1 {S to X rise transition at 18.6 ps and 1 fF} -body {
+    set ramp [expr {0.0186e-9 / 0.6}]
+    set measures [run_deck transition "
+.include $netlist
+VDD vdd 0 1.2
+VHI hi 0 1.2
+VS s 0 PWL(0 0 1n 0 [expr {1e-9 + $ramp}] 1.2 4n 1.2)
+XDUT x 0 hi s vdd 0 jms_mux2_1
+CL x 0 1f
+.option reltol=1e-3 chgtol=1e-16 trtol=0.15
+.control
+tran 0.1p 4n 0 2p
+meas tran slope TRIG v(x) VAL=0.24 RISE=1 TARG v(x) VAL=0.96 RISE=1
+quit
+.endc"]
+    set simulated [expr {[dict get $measures slope] * 1e9}]
+    set stated [table_value S rise_transition 0 0]
+    puts "S to X rise transition: Liberty [format %.4g $stated] ns, second simulation [format %.4g $simulated] ns"
+    agrees $stated $simulated 0.05
+} -result 1
+
+# no internal energy of any corner may be negative
+test second-energy-2 {every energy entry of every corner is positive} -body {
+    set negative {}
+    foreach path [glob lib/jms_*.lib] {
+        set library [libread::parse $path]
+        foreach one [libread::children $library cell] {
+            foreach pin [libread::children $one pin] {
+                foreach power [libread::children $pin internal_power] {
+                    foreach kind {rise_power fall_power} {
+                        foreach row [libread::values [lindex [libread::children $power $kind] 0]] {
+                            foreach value $row {
+                                if {$value <= 0} {lappend negative "[file tail $path] [lindex $one 1 0] $kind $value"}
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set negative
+} -result {}
+
 file delete -force $folder
