@@ -190,21 +190,18 @@ proc char::results {job} {
 # characterise the chosen cells at the chosen corners
 proc char::main {arguments} {
     variable scan_slew
-    variable scan_load
     global options
     set options [char::options $arguments]
     set started [clock milliseconds]
     set cells [dict get $options cells]
     set corners [dict get $options corners]
-    set mid_slew [lindex $::slews $scan_slew]
 
-    # scan every side state of every arc at the middle slew and load
+    # scan every side state of every arc, and every input state for leakage
     set jobs {}
     set leakage_jobs {}
     foreach corner $corners {
         set setting [dict get $::corners $corner]
         foreach cell $cells {
-            set loads [char::loads $cell]
             foreach arc [char::arcs $cell] {
                 lappend jobs [char::scan_job $cell $arc $corner 1.0]
             }
@@ -289,8 +286,12 @@ proc char::main {arguments} {
                 }
                 set slowest [measure::slowest $delays "$label, $edge"]
                 set worst [dict get $delays $slowest]
-                set best_kept [expr {[llength $kept_here] ? max(0, [tcl::mathfunc::max {*}[lmap index $kept_here {dict get $delays $index}]]) : 0}]
-                if {[llength $kept_here] == 0 || $worst > $best_kept * (1 + $char::keep_margin) + 0.5e-12} {
+                if {[llength $kept_here] == 0} {
+                    lappend kept_here $slowest
+                    continue
+                }
+                set best_kept [tcl::mathfunc::max {*}[lmap index $kept_here {dict get $delays $index}]]
+                if {$worst > $best_kept * (1 + $char::keep_margin) + 0.5e-12} {
                     lappend kept_here $slowest
                 }
             }
