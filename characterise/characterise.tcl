@@ -114,14 +114,14 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
 }
 
 # scan deck: every state, the middle, lightest and heaviest loads, three slews
-proc char::scan_job {cell arc corner stretch} {
+proc char::scan_job {cell arc corner} {
     variable scan_slew
     variable scan_load
     set loads [char::loads $cell]
     set scan_slews [list [lindex $::slews 0] [lindex $::slews $scan_slew] [lindex $::slews end]]
-    set heavy [expr {$stretch * [dict get $::corners $corner settle] * 1e-9}]
-    set middle [expr {$heavy * [lindex $loads $scan_load] / [lindex $loads end] + $stretch * 0.3e-9}]
-    set light [expr {$stretch * 0.3e-9}]
+    set heavy [expr {[dict get $::corners $corner settle] * 1e-9}]
+    set middle [expr {$heavy * [lindex $loads $scan_load] / [lindex $loads end] + 0.3e-9}]
+    set light 0.3e-9
     set job [char::transient_job scan $cell $arc $corner [dict get $arc states] $scan_slews \
         [list $middle $light $heavy] [list [lindex $loads $scan_load] [lindex $loads 0] [lindex $loads end]] \
         [list $char::max_step $char::max_step $char::max_step]]
@@ -187,6 +187,28 @@ proc char::results {job} {
     return $found
 }
 
+# results of a finished job; where an output did not settle, the job runs
+# again with twice the settle times, at most three times.  Returns the job
+# that served, its results and the ngspice seconds of the reruns.
+proc char::settled {job} {
+    set extra 0
+    set stretch 1
+    while {[catch {char::results $job} groups]} {
+        if {![string match "*not settled*" $groups] || $stretch >= 8} {
+            error $groups
+        }
+        set stretch [expr {2 * $stretch}]
+        puts "characterise: [dict get $job label]: [dict get $job kind] rerun with settle times x$stretch"
+        set scan_slews [expr {[dict exists $job scan_slews] ? [dict get $job scan_slews] : ""}]
+        set job [char::transient_job [dict get $job kind] [dict get $job cell] [dict get $job arc] \
+            [dict get $job corner] [dict get $job states] [lmap slew [dict get $job slews] {expr {$slew * 1e9}}] \
+            [lmap settle [dict get $job settles] {expr {2 * $settle}}] [dict get $job loads] [dict get $job steps]]
+        if {$scan_slews ne ""} {dict set job scan_slews $scan_slews}
+        set extra [expr {$extra + [lindex [run::all [list $job]] 0]}]
+    }
+    return [list $job $groups $extra]
+}
+
 # characterise the chosen cells at the chosen corners
 proc char::main {arguments} {
     variable scan_slew
@@ -203,7 +225,7 @@ proc char::main {arguments} {
         set setting [dict get $::corners $corner]
         foreach cell $cells {
             foreach arc [char::arcs $cell] {
-                lappend jobs [char::scan_job $cell $arc $corner 1.0]
+                lappend jobs [char::scan_job $cell $arc $corner]
             }
             set inputs [dict get $::cells $cell inputs]
             set netlist [file join $char::root build extracted $cell.spice]
@@ -240,16 +262,8 @@ proc char::main {arguments} {
     set scans {}
     set index 0
     foreach job $jobs {
-        set stretch 1.0
-        while {[catch {char::results $job} groups]} {
-            if {![string match "*not settled*" $groups] || $stretch >= 8} {
-                error $groups
-            }
-            set stretch [expr {2 * $stretch}]
-            puts "characterise: [dict get $job label]: scan rerun with windows x$stretch"
-            set job [char::scan_job [dict get $job cell] [dict get $job arc] [dict get $job corner] $stretch]
-            lset seconds $index [expr {[lindex $seconds $index] + [lindex [run::all [list $job]] 0]}]
-        }
+        lassign [char::settled $job] job groups extra
+        lset seconds $index [expr {[lindex $seconds $index] + $extra}]
         lappend scans $job $groups
         incr index
     }
@@ -316,18 +330,8 @@ proc char::main {arguments} {
         set cell [dict get $job cell]
         set corner [dict get $job corner]
         set arc [dict get $job arc]
-        set stretch 1
-        while {[catch {char::results $job} groups]} {
-            if {![string match "*not settled*" $groups] || $stretch >= 8} {
-                error $groups
-            }
-            set stretch [expr {2 * $stretch}]
-            puts "characterise: [dict get $job label]: table rerun with settle times x$stretch"
-            set job [char::transient_job table $cell $arc $corner [dict get $job states] $::slews \
-                [lmap settle [dict get $job settles] {expr {2 * $settle}}] [dict get $job loads] [dict get $job steps]]
-            set key "$cell $corner"
-            dict set spent $key [expr {[dict get $spent $key] + [lindex [run::all [list $job]] 0]}]
-        }
+        lassign [char::settled $job] job groups extra
+        dict set spent "$cell $corner" [expr {[dict get $spent "$cell $corner"] + $extra}]
         set entry [dict create pin [dict get $arc pin] output [dict get $arc output] sense [dict get $arc sense]]
         foreach edge {rise fall} {
             foreach key {delay transition energy} {set rows($key) {}}

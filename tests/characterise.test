@@ -147,10 +147,23 @@ test char-netlist-1 {missing extracted netlist} -body {
     set char::root $folder
     set options [dict create work $folder]
     set arc [dict create pin A0 output X states {{{A1 0 S 0} positive}} sense positive_unate]
-    catch {char::scan_job jms_mux2_1 $arc typ_1p20V_25C 1} message
+    catch {char::scan_job jms_mux2_1 $arc typ_1p20V_25C} message
     set char::root $saved
     set message
 } -match glob -result "jms_mux2_1 A0->X typ_1p20V_25C: extracted netlist * missing (run signoff extract)"
+
+# a deck whose windows are too short runs again with longer ones
+test char-rerun-1 {short settle times are doubled until the outputs settle} -body {
+    set options [dict create work [file join $folder rerun]]
+    set arc [lindex [char::arcs jms_mux2_1] 0]
+    set char::leakage(jms_mux2_1,fast_1p32V_m40C) [concat {*}[lmap state [logic::assignments {A0 A1 S}] {
+        list [logic::when $state] 0.0}]]
+    set job [char::transient_job scan jms_mux2_1 $arc fast_1p32V_m40C [dict get $arc states] \
+        {0.0186} {0.05e-9 1.0e-9} {0.001 0.3} {100e-12 100e-12}]
+    run::all [list $job]
+    lassign [char::settled $job] served groups extra
+    list [expr {[lindex [dict get $served settles] 1] > 1.5e-9}] [llength $groups] [expr {$extra > 0}]
+} -result {1 2 1}
 
 # logic of the mux
 test char-logic-1 {mux2 arcs and senses} -body {
