@@ -1,7 +1,5 @@
 # Verilog specify writer
 
-# Writes the library Verilog: the functional models of verilog/jms_functions.v
-# with a specify block per cell, whose delays come from the typical Liberty.
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
 

@@ -1,7 +1,6 @@
 # CDL schematic check
 
-# Reads one cell's CDL and stops the build on anything it cannot account for,
-# naming the file and line, so a damaged schematic never reaches sign-off.
+# stop the build at the first line that can't be accounted for
 proc fail {path line message} {
     if {$line > 0} {
         puts stderr "error: $path:$line: $message"

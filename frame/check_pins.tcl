@@ -1,8 +1,5 @@
 # Pin access check
 
-# Counts, for every signal pin of every macro in a LEF file, the track
-# crossings in the pin band where a Via1 with its Metal1 enclosure fits inside
-# one pin rectangle, and fails a pin with fewer than two.
 source [file join [file dirname [info script]] frame.tcl]
 
 namespace eval pins {}

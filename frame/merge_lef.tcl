@@ -1,6 +1,5 @@
 # LEF library merge
 
-# Joins the per-cell abstracts that Magic writes into one library file.
 set output [lindex $argv 0]
 set inputs [lrange $argv 1 end]
 if {[llength $inputs] == 0} {

@@ -1,8 +1,5 @@
-# Second simulation of capacitance, leakage and energy
+# Second simulation of Liberty figures
 
-# Each figure that sign-off compares only within a factor of 1.35 is taken
-# once more by a deck of its own, measured by ngspice's .meas, and must agree
-# with the typical Liberty within a tolerance well under a factor of 2.
 source characterise/liberty_read.tcl
 
 set folder [file join [tcltest::temporaryDirectory] second]
@@ -40,6 +37,9 @@ proc agrees {value reference share} {
     expr {abs($value - $reference) <= $share * abs($reference)}
 }
 
+# Sign-off compares capacitance, leakage and energy only within a factor of
+# 1.35, so one value of each is taken again by a deck of its own, measured by
+# ngspice's .meas, with a tolerance well under a factor of 2.
 test second-capacitance-1 {A0 capacitance against a slow ramp and .meas} -body {
     set measures [run_deck capacitance "
 .include $netlist
