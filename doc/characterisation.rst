@@ -75,20 +75,24 @@ Internal energy         supply energy over each edge's window, less the DC
 ======================  ====================================================
 
 tests/second_check.test takes one value of each again with a deck of its own,
-measured by ngspice's ``.meas``, and compares it with the typical Liberty. In
-the ``make test`` run of this issue's final commit it printed the following.
+measured by ngspice's ``.meas``, and compares it with the typical Liberty. It
+does the same for one delay and one transition at the lightest load, where
+the table's side state and time step matter most. In the ``make test`` run of
+this issue's final commit it printed the following.
 
-================================  =========  =================
-Figure                            Liberty    Second simulation
-================================  =========  =================
-jms_mux2_1 A0 rise capacitance    3.478 fF   3.480 fF
-jms_mux2_1 leakage, inputs low    246.4 pW   261.0 pW
-jms_mux2_1 A0 rise plus fall      16.8 fJ    17.6 fJ
-energy at 96.6 ps and 23.4 fF
-================================  =========  =================
+============================================  ========  =================
+Figure (jms_mux2_1, typical)                  Liberty   Second simulation
+============================================  ========  =================
+A0 rise capacitance                           3.474 fF  3.480 fF
+Leakage, all inputs low                       246.4 pW  261.0 pW
+A0 rise plus fall energy, 96.6 ps, 23.4 fF    18.72 fJ  17.60 fJ
+A1 to X fall, A0 high, 18.6 ps, 1 fF          98.20 ps  98.21 ps
+S to X rise transition, 18.6 ps, 1 fF         19.09 ps  18.93 ps
+============================================  ========  =================
 
 The leakage check uses the schematic netlist, so it differs from the extracted
-one by the parasitics' share only. The tolerances are 10%, 10% and 15%.
+one by the parasitics' share only. The tolerances are 10% for capacitance and
+leakage, 15% for energy, 3% for the delay and 5% for the transition.
 
 Running
 -------
@@ -96,12 +100,17 @@ Running
 Each ngspice runs in a folder of its own under build/characterise, with the
 kit's .spiceinit and two more lines: ``set num_threads=1`` and
 ``set rndseed=1``. OMP_NUM_THREADS=1 alone is not enough, because ngspice sets
-its own OpenMP thread count, two by default. On a deck of seven copies of
-jms_mux2_1 it took 113 s of CPU in 58 s with OMP_NUM_THREADS=1, and 80 s of
-CPU in 81 s with ``num_threads=1`` as well. The characteriser starts as many
+its own OpenMP thread count, two by default. A deck of seven copies of the
+extracted jms_mux2_1, 100 ns at a 2 ps step, run once with each setting on
+the 8-core development machine, took 113 s of CPU in 58 s with
+OMP_NUM_THREADS=1, and 80 s of CPU in 81 s with ``num_threads=1`` as well. The characteriser starts as many
 ngspice processes as there are cores, or as many as JMS_JOBS gives.
 
 The characteriser prints the ngspice time of each cell and corner and the
 whole time. A failed measure, a missing data file, an unparsed line or an
 output that never switches stops it with a message that names the cell, the
 arc and the corner.
+
+In the ``.ci/run`` of this issue's final commit, run with JMS_JOBS=2 to stand
+for a two-core machine, the mux2 pair took 135 s at three corners, with 240 s
+of ngspice in all and 38 to 42 s for each cell and corner.

@@ -320,14 +320,14 @@ it now stands.
      - exists, passes
    * - 2
      - With one copy per load in a deck, every copy waits for the heaviest
-       load's settling after each edge. The mux2 pair took 1085 s of ngspice
-       on 8 processes, which projects well past the 15-minute slot for
-       eleven cells on two cores.
+       load's settling after each edge. The characteriser reported 1085 s
+       of ngspice for the mux2 pair on 8 processes (a figure that finding 9
+       shows to be inflated), well past what the 15-minute slot allows.
      - high
      - One copy per kept state. The deck reruns its transient for each load,
-       with that load's settling time and time step (10 ps up to the third
-       load, then 15 ps and 20 ps). The pair took 335 s of ngspice on 8
-       processes and 304 s on 2.
+       with that load's settling time. With the fixes of findings 4 to 6 the
+       pair takes 135 s on two processes (240 s of ngspice) in the final
+       commit's .ci/run.
      - Characterisation time printed per cell and corner by ``make test``
      - exists
    * - 3
@@ -372,7 +372,7 @@ it now stands.
      - Scaled from the pair's measured deck times, the planned cells came to
        about 16.5 minutes on two processes against the 15-minute slot.
      - medium
-     - With the changes above the pair takes 127 s on two processes (239 s
+     - With the changes above the pair takes 135 s on two processes (240 s
        of ngspice). Scaled by arcs, states and cell size to the eleven
        cells, that is about 13 minutes, which leaves little room for the
        three-state decks still to come.
