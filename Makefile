@@ -92,13 +92,13 @@ check-cdl: $(CDL_OK)
 
 # sign-off, then the project's own tests; each step prints its time
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory layout; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout || exit $$?; \
 	    echo "step layout: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory extract; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory extract || exit $$?; \
 	    echo "step extraction: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory characterise build/verilog/jms.v; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory characterise build/verilog/jms.v || exit $$?; \
 	    echo "step characterisation: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; \
 	    echo "step sign-off: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; tclsh tests/run.tcl || status=$$?; \
 	    echo "step tests: $$(( $$(date +%s) - start )) s"; exit $$status

@@ -78,7 +78,7 @@ tests/second_check.test takes one value of each again with a deck of its own,
 measured by ngspice's ``.meas``, and compares it with the typical Liberty. It
 does the same for one delay and one transition at the lightest load, where
 the table's side state and time step matter most. In the ``make test`` run of
-this issue's final commit it printed the following.
+``.ci/run`` at commit 02a88f9 it printed the following.
 
 ============================================  ========  =================
 Figure (jms_mux2_1, typical)                  Liberty   Second simulation
@@ -111,6 +111,6 @@ whole time. A failed measure, a missing data file, an unparsed line or an
 output that never switches stops it with a message that names the cell, the
 arc and the corner.
 
-In the ``.ci/run`` of this issue's final commit, run with JMS_JOBS=2 to stand
-for a two-core machine, the mux2 pair took 135 s at three corners, with 240 s
-of ngspice in all and 38 to 42 s for each cell and corner.
+In the ``.ci/run`` at commit 02a88f9, run with JMS_JOBS=2 to stand for a
+two-core machine, the mux2 pair took 127 s at three corners, with 233 s of
+ngspice in all and 34 to 42 s for each cell and corner.

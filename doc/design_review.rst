@@ -326,8 +326,8 @@ it now stands.
      - high
      - One copy per kept state. The deck reruns its transient for each load,
        with that load's settling time. With the fixes of findings 4 to 6 the
-       pair takes 135 s on two processes (240 s of ngspice) in the final
-       commit's .ci/run.
+       pair takes 127 s on two processes (233 s of ngspice) in the .ci/run
+       at commit 02a88f9.
      - Characterisation time printed per cell and corner by ``make test``
      - exists
    * - 3
@@ -372,7 +372,7 @@ it now stands.
      - Scaled from the pair's measured deck times, the planned cells came to
        about 16.5 minutes on two processes against the 15-minute slot.
      - medium
-     - With the changes above the pair takes 135 s on two processes (240 s
+     - With the changes above the pair takes 127 s on two processes (233 s
        of ngspice). Scaled by arcs, states and cell size to the eleven
        cells, that is about 13 minutes, which leaves little room for the
        three-state decks still to come.

@@ -74,6 +74,15 @@ test make-7 {rcfile of another technology is named} -body {
     list $code [regexp "rcfile [string map {. \\.} $rcfile]" $output]
 } -result {1 1}
 
-foreach name {clean no_script bad_script no_cdl bad_cdl no_tech wrong_tech} {
+test make-8 {make test stops at a failed step} -body {
+    set folder [fresh_copy test_stops]
+    set channel [open $folder/cells/jms_tap_1/jms_tap_1.tcl a]
+    puts $channel "frame::rect metal1 left bottom right top"
+    close $channel
+    lassign [make_in $folder test] code output
+    list $code [regexp {step layout} $output] [regexp {step sign-off} $output]
+} -result {1 0 0}
+
+foreach name {clean no_script bad_script no_cdl bad_cdl no_tech wrong_tech test_stops} {
     file delete -force [file join [tcltest::temporaryDirectory] $name]
 }
