@@ -13,7 +13,8 @@ proc run::cores {} {
     if {[info exists env(JMS_JOBS)] && [string is integer -strict $env(JMS_JOBS)] && $env(JMS_JOBS) > 0} {
         return $env(JMS_JOBS)
     }
-    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+    # nproc answers OMP_NUM_THREADS when it is set, so ask without it
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count]} {
         return $count
     }
     return 1

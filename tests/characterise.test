@@ -165,6 +165,26 @@ test char-rerun-1 {short settle times are doubled until the outputs settle} -bod
     list [expr {[lindex [dict get $served settles] 1] > 1.5e-9}] [llength $groups] [expr {$extra > 0}]
 } -result {1 2 1}
 
+# process count: JMS_JOBS first, and OMP_NUM_THREADS must not shrink it
+test char-cores-1 {process count ignores OMP_NUM_THREADS} -body {
+    set saved [array get env]
+    unset -nocomplain env(JMS_JOBS)
+    set env(OMP_NUM_THREADS) 1
+    set count [run::cores]
+    array unset env
+    array set env $saved
+    expr {$count == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -result 1
+
+test char-cores-2 {JMS_JOBS sets the process count} -body {
+    set saved [array get env]
+    set env(JMS_JOBS) 3
+    set count [run::cores]
+    array unset env
+    array set env $saved
+    set count
+} -result 3
+
 # logic of the mux
 test char-logic-1 {mux2 arcs and senses} -body {
     lmap arc [char::arcs jms_mux2_1] {list [dict get $arc pin] [dict get $arc sense] [llength [dict get $arc states]]}
