@@ -2,7 +2,6 @@
 
 namespace eval decks {
     variable here [file dirname [file normalize [info script]]]
-    variable time_step 10e-12
     variable first_edge 0.2e-9
 }
 
@@ -120,7 +119,6 @@ proc decks::options {} {
 # as successive edges, once for each load, with that load's settle time
 # and maximum time step
 proc decks::transient {job} {
-    variable time_step
     dict with job {}
     set pwl [decks::waveform $slews $vdd]
     set sources {}
