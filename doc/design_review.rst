@@ -14,16 +14,18 @@ of the model tests.
 A second review read the plan and the specification and worked five more
 cases by hand, without simulation. Every one of them concerns a part that is
 not built yet, so each stays open with the rule that the part must meet and a
-row in signoff/pending. The second review gave no severities, and none is
-assigned before the cases are simulated.
+row in signoff/pending. Cases 1, 3, 4 and 5 are now rows of the locked
+limits, so their pending rows are the rows' own. The second review gave no
+severities, and none is assigned before the cases are simulated.
 
 The tables give, for each finding, the failing case, its severity, the fix in
 the architecture, the test or run that covers it and whether that test or run
 exists in this repository. At present ``signoff run signoff/jms.toml``
 exists for jms_mux2_1, jms_mux2_2 and jms_tap_1, with drc, abutment (against
 the kit's neighbours in every flip and across shared rails), lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt, and so does the characterisation
-step of .ci/run with its printed times. Every test or run marked "not built yet" stands
+original, logic, liberty, arcs and rebuilt, and so do the characterisation
+step of .ci/run with its printed times and the kit comparison bench
+(kitcmp). Every test or run marked "not built yet" stands
 in signoff/pending, where you will also find the rows named for the open
 cases.
 
@@ -45,10 +47,12 @@ Review of the plan
        edge left its pSD 0.155 um inside it. Beside a kit cell, whose pSD
        reaches 0.07 um past its edge, the gap is 0.09 um against pSD.b.
      - high
-     - PMOS diffusion lies within 0.11 um of a side edge or at least 0.56 um
-       from it (architecture, Slice frame).
+     - Every cell draws the kit's pSD bands across its full width and
+       0.07 um past each side edge, so the pSD of any neighbour merges with
+       its own. This replaces the earlier rule on where PMOS diffusion may
+       stand near a side edge (architecture, Slice frame).
      - Abutment with the kit's neighbours, and DRC of the routed block
-     - Abutment exists. Routed block not built yet.
+     - Abutment exists and passes. Routed block not built yet.
    * - 2
      - Each bus bit has two three-state drivers, and Yosys stops on
        conflicting drivers at ``check -assert``, so the block flow makes no
@@ -150,10 +154,11 @@ Review of the plan
        overlap the tie of a kit cell in the row below.
      - high
      - Device diffusion stays within y = 0.36 to 1.44 um (NMOS) and 2.06 to
-       3.42 um (PMOS).
+       3.42 um (PMOS), narrowed to 0.48 to 1.44 um and 2.06 to 3.30 um by
+       finding 14.
      - Abutment across shared rails with the kit's neighbours, and DRC of the
        routed block
-     - Abutment exists. Routed block not built yet.
+     - Abutment exists and passes. Routed block not built yet.
    * - 13
      - The 1.1 GHz bus floor lay below what the kit's own sg13g2_ebufn_4
        reaches on the same line.
@@ -161,6 +166,88 @@ Review of the plan
      - bus_toggle raised as in finding 9.
      - Rows bus_toggle and bus_kit_ratio
      - not built yet
+   * - 14
+     - With pSD bands ending at y = 0.18 and 3.60 um, an NMOS gate at
+       y = 0.36 um lies 0.18 um from pSD against pSD.j (0.30 um), and a PMOS
+       reaching 3.42 um lies 0.18 um inside the band against pSD.i (0.30 um).
+     - high
+     - Device diffusion is NMOS 0.48 to 1.44 um and PMOS 2.06 to 3.30 um,
+       the kit's lowest NFET and highest PFET gate.
+     - ``signoff run`` drc and abutment of every cell with the bands
+     - exists, passes
+   * - 15
+     - Row 8 had to hold three jms_enbuf_8 and three jms_buf_8, about 103
+       sites with taps against 83, and its lone NWell put the middle device
+       23.8 um from a tie.
+     - high
+     - Two driver rows. Row 8 holds the enable buffers and row 9 the select
+       buffers, so the slice is ten rows and 37.80 um high.
+     - DRC of jms_slice8 as a ``row = false`` cell (LU.a, LU.b)
+     - not built yet
+   * - 16
+     - A search of six transients narrows a doubling bracket only to about
+       4.5% (true rate 1.6 GHz), so it ends undecided or reads up to 4.5% low
+       against ratio margins of 4 to 32%.
+     - high
+     - Regula falsi on the measured swing shortfall, at most nine transients
+       a corner, and an undecided search fails. The kit's columns are
+       measured again by search before their floors are relied on.
+     - The printed run counts and bracket widths of the csel, da and bus
+       benches, and the step times of .ci/run
+     - not built yet
+   * - 17
+     - The bit row budget of 83 sites left one site spare, not eight, and its
+       bound follows from the tie geometry, which gives 87 sites.
+     - medium
+     - The bound is 87 sites. The budget is jms_csmux_2 14, jms_mux4_1 21,
+       jms_mux2_1 12, jms_tinv_4 14 twice, jms_keeper_1 5, taps 4 and 3
+       spare.
+     - DRC of jms_slice8 (LU.a, LU.b)
+     - not built yet. jms_mux2_1 is drawn at 9 of its 12 sites and
+       jms_tap_1 at one site, which leaves 5 more spare.
+   * - 18
+     - The area rows might take the site area from the LEF outline while the
+       limits are the kit's bounding boxes, which would pass a 12-site
+       jms_mux2_1.
+     - low
+     - The limits stay the kit cells' GDS bounding boxes, which is what the
+       rows measure. If the rows ever take the site area, a 'tool:' row
+       records it.
+     - The printed values of the area stretch rows at each run
+     - exists for mux2_1_area and mux2_2_area
+   * - 19
+     - EN of jms_tinv_4 drives only NMOS gates and EN_N only PMOS gates,
+       about 17 fF more on X_N over eight bits, or 8 to 9 ps of skew from one
+       drive-8 buffer.
+     - medium
+     - enbuf_skew takes the worst of both columns. jms_tinv_4 balances the
+       gate load of its pair, or the buffer centres its skew between the
+       two loads.
+     - Row enbuf_skew
+     - not built yet
+   * - 20
+     - S1 taken from A's own high digit fails 12 of the 1,024 decimal-adjust
+       cases (9Ah gives A0h without carry in place of 00h with carry).
+     - low
+     - S1 = CY or (A[7:4] > 9) or (A[7:4] = 9 and A[3:0] > 9), and the carry
+       out is CY or S1.
+     - The exhaustive decimal-adjust test of the reference model against the
+       block
+     - not built yet
+
+Findings 14 to 20 come from the review of the plan's second revision, which
+added the implant bands, the decimal-adjust path through the mux2 column,
+jms_buf_8, the bit row's site budget, the toggle-rate search and the new
+rows. After that review the plan measured the kit's columns by search on
+plain netlists at the slow corner: carry-select 2.52 GHz, decimal-adjust
+2.11 GHz through S0 (2.85 GHz through S1) and bus 1.30 GHz. The floors were
+raised to about 1.1 times these (csel_toggle 2.75 GHz, da_toggle 2.3 GHz,
+bus_toggle stays at 1.4 GHz), and they now stand in the locked limits. A
+schematic study of the bus driver in the plan put an inverting driver of five
+fingers at a ratio of 1.26 over sg13g2_ebufn_4, which is why jms_tinv_4 has
+14 sites in the budget. These figures are the plan's. No bench of this
+repository has measured them yet, and the rows that hold them stand in
+signoff/pending until the csel, da and bus benches exist.
 
 Second review
 -------------
@@ -184,8 +271,9 @@ Second review
      - Ratio rows come from a search for the highest frequency at which every
        output half period reaches within 10% of each rail, for the library
        and the kit circuit in the same deck.
-     - plan:review:case1_ratio_by_search
-     - open, not built yet
+     - Rows csel_kit_ratio, da_kit_ratio and bus_kit_ratio, whose locked
+       text now asks for a search for each rate in the same deck
+     - open, the benches are not built yet
    * - 2
      - jms_mux4_1 selects the decimal-adjust correction, but the slice has no
        pin to carry it to the adder in the control logic, and the left
@@ -204,8 +292,9 @@ Second review
      - A hold bench at every corner with both drivers off, the bus started at
        each rail and a stated disturbing current. The level must stay within
        10% of the rail.
-     - plan:review:case3_keeper_hold
-     - open, not built yet
+     - Row keeper_hold, now in the locked limits (max 10% with 100 nA drawn
+       for 2 us)
+     - open, the keeper is not built yet
    * - 4
      - The decimal-adjust path has only a single-cell delay row. A weak S0 or
        S1 driver on a strap loaded by eight jms_mux4_1 would leave that path
@@ -214,8 +303,9 @@ Second review
      - A bench from the S0 and S1 driver inputs through the straps to all
        eight jms_mux4_1 outputs, with a ratio against sg13g2_buf_8 driving
        eight sg13g2_mux4_1.
-     - plan:review:case4_da_toggle
-     - open, not built yet
+     - Rows da_toggle (min 2.3 GHz) and da_kit_ratio (min 1.1), now in the
+       locked limits
+     - open, the slice is not built yet
    * - 5
      - enbuf_skew is taken at one column's load. S and S_N see equal gates in
        jms_csmux_2, but EN_N of the jms_tinv_4 column carries about 12 um
@@ -224,8 +314,8 @@ Second review
      - not rated
      - enbuf_skew is measured at the extracted loads of both the jms_csmux_2
        and the jms_tinv_4 column, and the worst is reported.
-     - plan:review:case5_enbuf_both_columns
-     - open, not built yet
+     - Row enbuf_skew, whose locked text now names the worst of both columns
+     - open, jms_enbuf_8 is not built yet
 
 Found while building the frame
 ------------------------------
@@ -233,7 +323,8 @@ Found while building the frame
 Finding 1 is derived from the rule text of the kit's DRC deck, and no failing
 layout has shown it. Findings 2 to 4 were shown by failing ``drc`` and
 ``abutment`` items of ``signoff run signoff/jms.toml`` while the first cells
-were drawn.
+were drawn. The kit's implant bands, drawn in every cell since, settle
+findings 2 to 4.
 
 .. list-table::
    :header-rows: 1
@@ -252,40 +343,42 @@ were drawn.
        from an NFET gate), a channel can reach only y = 0.48 um at the
        bottom and 3.30 um at the top, inside the diffusion limits.
      - medium
-     - The frame keeps its diffusion limits and adds channel limits of 0.48
-       to 1.44 um (NMOS) and 2.06 to 3.30 um (PMOS). Every cell keeps its
-       transistors within them.
+     - The frame's diffusion limits are now 0.48 to 1.44 um (NMOS) and 2.06
+       to 3.30 um (PMOS), as finding 14 of the plan's review sets them, and
+       the separate channel limits are gone.
      - Abutment across shared rails with the kit's neighbours
-     - exists
+     - exists, passes
    * - 2
      - pSD bulges 0.30 um around a PFET gate but 0.18 um around plain
        diffusion. With the first PFET gate 0.15 um inside the side edge, a
        mirrored neighbour or a kit cell's flat pSD left notches under
        pSD.b (30 markers in the first abutment run).
      - high
-     - The first and last PFET gates keep their pSD bulge 0.38 um or more
-       inside the side edges (0.31 um of pSD.b plus the kit's 0.07 um
-       overhang).
+     - Superseded. Every cell now draws the kit's pSD bands across its full
+       width and 0.07 um past each side edge, and the bands of neighbours
+       merge, so no bulge meets an edge. The rule that kept the outer PFET
+       gates 0.38 um inside the edges was removed from the frame. The
+       redrawn mux2 pair has its first PFET gate 0.45 um from the left
+       edge, set by its drain contact and not by pSD.
      - Abutment in every pair and flip, with the kit's neighbours
-     - exists
+     - exists, passes
    * - 3
      - A one-site jms_tap_1 between tapless cells keeps only its own tie
        pSD, 0.19 um2 against the 0.25 um2 of pSD.k, in the cell's own DRC.
      - high
-     - jms_tap_1 is two sites wide (0.96 um) with its ties across the whole
-       cell as in the kit's cells. A bit row of the slice grows by 0.96 um.
-     - DRC of jms_tap_1 between row cells
-     - exists
+     - Superseded. With the bands the tie pSD merges with that of every
+       neighbour, and jms_tap_1 is one site wide again.
+     - DRC of jms_tap_1 between row cells, and abutment
+     - exists, passes
    * - 4
      - sg13g2_fill_1 between two tapless cells keeps only its own tie pSD,
        0.22 um2 against pSD.k. A block whose filler step puts that cell
        between two library cells fails DRC.
      - high
-     - Open, a plan decision is needed. The two ways seen are to fill
-       blocks beside library cells with jms_fill_1 or wider kit fillers, or
-       to give tapless cells a pSD strip on the VSS rail.
+     - Every cell draws the kit's pSD bands, so the filler's tie pSD merges
+       with the band of each library neighbour (architecture, Slice frame).
      - Abutment with the kit's neighbours
-     - fails, listed in signoff/pending
+     - exists, passes, and its pending row is removed
 
 Found while characterising
 --------------------------

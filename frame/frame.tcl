@@ -11,24 +11,17 @@ namespace eval frame {
     variable tie_half 0.15
 
     # device diffusion limits
-    variable ndiff_bottom 0.36
+    variable ndiff_bottom 0.48
     variable ndiff_top 1.44
     variable pdiff_bottom 2.06
-    variable pdiff_top 3.42
+    variable pdiff_top 3.30
 
-    # The kit's deck keeps pSD 0.30 um from an NFET gate (pSD.j) and around a
-    # PFET gate (pSD.i), and 0.03 um from N+ Activ in NWell (pSD.d1).  The tie
-    # of a kit cell in the next row carries pSD to 0.18 um past the rail line
-    # and N+ Activ from 0.15 um, so channels stop short of the diffusion limits.
-    variable nchannel_bottom 0.48
-    variable pchannel_top 3.30
-
-    # pSD bulges 0.30 um around each PFET gate but only 0.18 um around plain
-    # diffusion.  The kit's pSD runs flat to 0.07 um past its edge, so a bulge
-    # must start 0.38 um or more inside a side edge to leave no notch under
-    # pSD.b (0.31 um), whichever cell or flip stands next to it.
-    variable pgate_pad 0.30
-    variable pgate_edge_clear 0.38
+    # implant bands, drawn as the kit draws them so that neighbours merge
+    variable psd_low_bottom -0.18
+    variable psd_low_top 0.18
+    variable psd_high_bottom 1.76
+    variable psd_high_top 3.60
+    variable psd_overhang 0.07
 
     # routing grid
     variable htrack_pitch 0.42
@@ -55,6 +48,9 @@ namespace eval frame {
     variable via1 0.19
     variable via1_enclosure 0.01
     variable via1_endcap 0.05
+
+    # Magic's internal units per um, read from the loaded technology
+    variable internal_per_um 0
 
     variable cell ""
     variable width 0
@@ -85,13 +81,15 @@ proc frame::begin {name sites} {
         error "frame: cell $name is already loaded"
     }
     load $name
+    frame::read_grid
     units internal
-    box values 0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]
+    box values 0 0 [frame::internal $width] [frame::internal $height]
     property FIXED_BBOX [box values]
     units microns
 
     frame::rails
     frame::nwell
+    frame::implant
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
     property LEFclass CORE
@@ -119,6 +117,42 @@ proc frame::nwell {} {
     variable nwell_overhang
     frame::rect nwell -$nwell_overhang $frame::nwell_bottom \
         [expr {$width + $nwell_overhang}] $frame::nwell_top
+}
+
+# pSD bands as mask hints; Magic has no drawn pSD type and ORs these into the
+# pSD it grows around p diffusion when it writes GDS
+proc frame::implant {} {
+    variable width
+    variable psd_overhang
+    set x0 [frame::internal -$psd_overhang]
+    set x1 [frame::internal [expr {$width + $psd_overhang}]]
+    set bands {}
+    foreach {bottom top} [list $frame::psd_low_bottom $frame::psd_low_top \
+                              $frame::psd_high_bottom $frame::psd_high_top] {
+        lappend bands $x0 [frame::internal $bottom] $x1 [frame::internal $top]
+    }
+    # Magic reads the hint in the units in force, so give it internal ones
+    units internal
+    property MASKHINTS_PSD [join $bands]
+    units microns
+}
+
+# internal units per um of the loaded technology
+proc frame::read_grid {} {
+    variable internal_per_um
+    units microns
+    box values 0um 0um 1um 1um
+    units internal
+    set internal_per_um [lindex [box values] 2]
+    units microns
+    if {![string is integer -strict $internal_per_um] || $internal_per_um <= 0} {
+        error "frame: Magic gave no internal grid ($internal_per_um units per um)"
+    }
+}
+
+# um to Magic internal units
+proc frame::internal {value} {
+    expr {round($value * $frame::internal_per_um)}
 }
 
 # label a port on metal1

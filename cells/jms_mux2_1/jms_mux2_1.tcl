@@ -1,6 +1,6 @@
 # jms_mux2_1 layout
 
 source frame/frame.tcl
-source cells/jms_mux2_1/mux2.tcl
+source cells/mux2/mux2.tcl
 
-mux2::draw jms_mux2_1 14 1
+mux2::draw jms_mux2_1 9 1

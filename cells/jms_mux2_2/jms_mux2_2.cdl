@@ -1,23 +1,23 @@
 * jms_mux2_2 schematic
-* The select stage of jms_mux2_1 with an output inverter of two fingers, 2.26 um
-* PMOS and 1.82 um NMOS in all, against 2.24 um and 1.48 um in sg13g2_mux2_2.
+* The select stage of jms_mux2_1 with an output inverter of two fingers, 2.48 um
+* PMOS and 1.92 um NMOS in all, against 2.24 um and 1.48 um in sg13g2_mux2_2.
 * The first stage is already stronger than the kit's, so the doubled n6 load
 * costs less than the output drive gains.  The worst extracted delay over all
-* arcs is 0.90 of the kit's at 60 ps and 20 fF at every corner
-* (benches/sizing, extracted mode).
+* arcs is 0.86 to 0.87 of the kit's at 60 ps and 20 fF at every corner
+* (benches/sizing, extracted mode, run of 2026-12-20).
 
 .SUBCKT jms_mux2_2 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
-MP0 sb S VDD VDD sg13_lv_pmos m=1 w=1.13u l=0.13u ng=1
-MN0 sb S VSS VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1
-MP1 c sb VDD VDD sg13_lv_pmos m=1 w=1.13u l=0.13u ng=1
-MP2 n6 A1 c VDD sg13_lv_pmos m=1 w=1.13u l=0.13u ng=1
-MP3 d S VDD VDD sg13_lv_pmos m=1 w=1.13u l=0.13u ng=1
-MP4 n6 A0 d VDD sg13_lv_pmos m=1 w=1.13u l=0.13u ng=1
-MN1 a S VSS VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1
-MN2 n6 A1 a VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1
-MN3 b sb VSS VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1
-MN4 n6 A0 b VSS sg13_lv_nmos m=1 w=0.91u l=0.13u ng=1
-MP5 X n6 VDD VDD sg13_lv_pmos m=1 w=2.26u l=0.13u ng=2
-MN5 X n6 VSS VSS sg13_lv_nmos m=1 w=1.82u l=0.13u ng=2
+MP0 sb S VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MN0 sb S VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MP1 c sb VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MP2 n6 A1 c VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MP3 d S VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MP4 n6 A0 d VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MN1 a S VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MN2 n6 A1 a VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MN3 b sb VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MN4 n6 A0 b VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MP5 X n6 VDD VDD sg13_lv_pmos m=1 w=2.48u l=0.13u ng=2
+MN5 X n6 VSS VSS sg13_lv_nmos m=1 w=1.92u l=0.13u ng=2
 .ENDS

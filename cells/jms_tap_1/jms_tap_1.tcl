@@ -2,9 +2,7 @@
 
 source frame/frame.tcl
 
-# Two sites wide: between tapless cells the substrate tie's pSD stands alone
-# and needs the 0.25 um2 of pSD.k, which one site (0.19 um2) does not give.
-frame::begin jms_tap_1 2
+frame::begin jms_tap_1 1
 property LEFclass "CORE WELLTAP"
 
 # ties on both rails, one contact a site

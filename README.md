@@ -11,21 +11,22 @@ the router places them like any standard cell.
 
 | Cell | Function | Pins | Sites | State |
 |---|---|---|---|---|
-| jms_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 14 | drawn |
-| jms_mux2_2 | as jms_mux2_1, two output fingers | A0 A1 S X | 15 | drawn |
-| jms_tap_1 | well and substrate tie | none | 2 | drawn |
+| jms_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 9 | drawn |
+| jms_mux2_2 | as jms_mux2_1, two output fingers | A0 A1 S X | 10 | drawn |
+| jms_tap_1 | well and substrate tie | none | 1 | drawn |
 
 The cells still to come, and every other open item, are listed in
 signoff/pending.
 
-The mux2 pair keeps every transistor within the frame's channel limits
-(NMOS y = 0.48 to 1.44 um, PMOS 2.06 to 3.30 um) and draws Metal1 only. Each
-signal pin offers at least two Via1 access points on the routing grid
-(vertical tracks every 0.48 um from x = 0.24 um, horizontal tracks every
-0.42 um from y = 0.21 um, between y = 1.05 and 2.73 um). Logic cells carry no
-ties, so you must place jms_tap_1 within 20 um of every device (LU.a, LU.b).
-jms_tap_1 is two sites wide, because the pSD of a one-site substrate tie
-between tapless cells is smaller than pSD.k allows.
+Every cell draws the kit's implant bands (pSD from y = -0.18 to 0.18 um and
+from 1.76 to 3.60 um, 0.07 um past each side edge), so its pSD merges with
+that of any neighbour, the kit's fillers included. The mux2 pair keeps its
+transistors within the frame's diffusion limits (NMOS y = 0.48 to 1.44 um,
+PMOS 2.06 to 3.30 um) and draws Metal1 only. Each signal pin offers at least
+two Via1 access points on the routing grid (vertical tracks every 0.48 um
+from x = 0.24 um, horizontal tracks every 0.42 um from y = 0.21 um, between
+y = 1.05 and 2.73 um). Logic cells carry no ties, so you must place
+jms_tap_1 within 20 um of every device (LU.a, LU.b).
 
 ## Building
 
@@ -50,9 +51,9 @@ there are cores, or as many as the environment variable JMS_JOBS gives.
 
 Each cell is drawn by its own Magic Tcl script, cells/NAME/NAME.tcl, run from
 the project root through frame/run.tcl. The scripts use the procedures and the
-numbers of frame/frame.tcl (rails, NWell, tracks, pins and contacts), which
-hold every number of the slice frame once. The mux2 pair shares
-cells/jms_mux2_1/mux2.tcl.
+numbers of frame/frame.tcl (rails, NWell, implant bands, tracks, pins and
+contacts), which hold every number of the slice frame once. The mux2 pair
+shares cells/mux2/mux2.tcl, which names its columns from left to right.
 
 The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
 the layout. `make` reads each one with frame/check_cdl.tcl and
