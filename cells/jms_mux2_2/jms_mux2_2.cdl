@@ -3,7 +3,7 @@
 * PMOS and 1.92 um NMOS in all, against 2.24 um and 1.48 um in sg13g2_mux2_2.
 * The first stage is already stronger than the kit's, so the doubled n6 load
 * costs less than the output drive gains.  The worst extracted delay over all
-* arcs is 0.86 to 0.87 of the kit's at 60 ps and 20 fF at every corner
+* arcs is 0.85 to 0.86 of the kit's at 60 ps and 20 fF at every corner
 * (benches/sizing, extracted mode, run of 2026-12-20).
 
 .SUBCKT jms_mux2_2 X A0 A1 S VDD VSS

@@ -38,6 +38,7 @@ namespace eval mux2 {
     # metal1 lanes, bottom edges in um
     variable low_lane 0.55
     variable mid_lane 0.89
+    variable a1_lane 0.985
     variable p_lane 2.22
     variable top_lane 2.56
 
@@ -189,9 +190,10 @@ proc mux2::draw {name sites fingers} {
     mux2::riser $output_contact $mid_lane [expr {$pad_y + $half + $endcap}]
 
     # A1: left pad down to its NMOS lane, across to the pin and the right pad
-    mux2::riser $a1_low_contact $mid_lane [expr {$pad_y + $half + $endcap}]
-    mux2::lane [expr {$a1_low_contact - $half}] [expr {$a1_x + $frame::via1 / 2.0 + $frame::via1_enclosure}] $mid_lane
-    mux2::riser $a1_x $mid_lane [expr {$pad_y + $half + $endcap}]
+    # The lane stands as high as the A0 pin allows, to keep it off n6 below.
+    mux2::riser $a1_low_contact $a1_lane [expr {$pad_y + $half + $endcap}]
+    mux2::lane [expr {$a1_low_contact - $half}] [expr {$a1_x + $frame::via1 / 2.0 + $frame::via1_enclosure}] $a1_lane
+    mux2::riser $a1_x $a1_lane [expr {$pad_y + $half + $endcap}]
 
     # output drain strap
     foreach y $x_ncuts {mux2::cut ndc $out_drain $y}
