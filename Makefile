@@ -18,27 +18,35 @@ export PDK_ROOT PDK
 CHARACTERISED := jms_mux2_1 jms_mux2_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
+KIT_COMPARED := sg13g2_mux2_1 sg13g2_mux2_2
+KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
+KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 LIBS := $(CORNERS:%=build/lib/jms_%.lib)
 CHARACTERISER := $(wildcard characterise/*.tcl characterise/templates/*.sp)
 
-all: layout characterise build/verilog/jms.v
+all: layout extract characterise build/verilog/jms.v
 
 layout: cells build/lef/jms.lef check-cdl
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 characterise: $(LIBS)
 
-# netlists with parasitics, as sign-off simulates them
+# netlists with parasitics, as sign-off simulates them; the kit's cells that
+# the kitcmp bench compares with are extracted the same way
 define extract_rule
-build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+build/extracted/$(1).spice: $(2)
 	@mkdir -p build/log
 	@echo "extract $(1)"
 	@$$(SIGNOFF) extract signoff/jms.toml $(1) >build/log/$(1).extract.log 2>&1 \
 	    || { cat build/log/$(1).extract.log; echo "error: extraction of $(1) failed"; exit 1; }
 	@test -f $$@ || { echo "error: signoff extract wrote no $$@"; exit 1; }
 endef
-$(foreach cell,$(CHARACTERISED),$(eval $(call extract_rule,$(cell))))
+$(foreach cell,$(CHARACTERISED),$(eval $(call extract_rule,$(cell),build/gds/$(cell).gds cells/$(cell)/$(cell).cdl)))
+$(foreach cell,$(KIT_COMPARED),$(eval $(call extract_rule,$(cell),$(KIT_GDS))))
+
+$(KIT_GDS):
+	@echo "error: kit cell library $@ not found (check PDK_ROOT)"; exit 1
 
 # every corner at once, so the decks share the cores
 $(LIBS) &: $(EXTRACTED) $(CHARACTERISER) $(CELL_LEF)
