@@ -32,7 +32,7 @@ proc edited_log {name changes} {
     return $path
 }
 
-# one printed figure
+# read one printed figure
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
         error "no figure $name in: $output"
@@ -187,7 +187,7 @@ proc run_file {name} {
     return $text
 }
 
-# one subcircuit of a netlist, less comments
+# cut one subcircuit out of a netlist
 proc subcircuit {text cell} {
     if {![regexp -nocase "\\n(\\.subckt $cell .*?\\n\\.ends\[^\\n\]*)" "\n$text" -> body]} {
         error "no subcircuit $cell"
@@ -210,11 +210,11 @@ test kitcmp-22 {bench simulates the netlists of build/extracted} -body {
 } -result {}
 
 # Hand check of the energy
-# A second deck simulates jms_mux2_1 alone at typ, unloaded, with windows of its
-# own: from 0.4 ns before the input rises to the start of the fall, and from there
-# 3 ns on. Its supply charge is the cell's internal charge Q of each edge. At 10 fF
-# the supply must then give C*V^2 on each rising edge and V*Q on every edge.
-# Leakage, some 0.2 nA, adds under 1 aJ to a window and is left in.
+# A second deck simulates jms_mux2_1 alone at typ with no load. Its windows
+# start 0.4 ns before the input rises and as it falls, and its supply charge is
+# the internal charge Q of each edge. At 10 fF the supply must then give C*V^2
+# on each rising edge and V*Q on every edge. Leakage, some 0.2 nA, adds under
+# 1 aJ to a window and is left in.
 proc second_simulation {} {
     global folder env
     set deck [file join $folder hand]
@@ -279,7 +279,7 @@ set vdd 1.2
 set load 10e-15
 set hand [second_simulation]
 
-# mean of a list
+# average a list
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }

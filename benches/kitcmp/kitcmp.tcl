@@ -51,8 +51,9 @@ proc kitcmp::number {values name path} {
     if {![dict exists $values $name]} {
         error "$path: no value for $name"
     }
-    # Accept decimal notation only, because Tcl also reads nan, inf and hex
     set value [dict get $values $name]
+
+    # Accept decimal notation only, because Tcl also reads nan, inf and hex
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$path: value for $name is not a number: $value"
     }
@@ -71,7 +72,7 @@ proc kitcmp::rail {voltage vdd where} {
     error "$where: X at [format %.4g $voltage] V is not within [expr {$settled * 100}]% of a rail"
 }
 
-# Delay and energy of the twelve output edges of one cell
+# Work out delay and energy of the twelve output edges of one cell
 proc kitcmp::edges {values group cell path} {
     variable arcs
     set vdd [kitcmp::number $values supply $path]
@@ -138,7 +139,7 @@ proc kitcmp::mean_energy {edges} {
     return [expr {$total / [llength $edges]}]
 }
 
-# Figures of one log as a list of name and value, and the slowest edges
+# Gather the figures of one log as names and values, and the slowest edges
 proc kitcmp::figures {path} {
     variable pairs
     set values [kitcmp::read_log $path]

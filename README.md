@@ -37,7 +37,7 @@ machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists, Liberty at the three corners and the Verilog models, after checking each schematic |
+| `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists (with those of sg13g2_mux2_1 and sg13g2_mux2_2 for the kit comparison), Liberty at the three corners and the Verilog models, after checking each schematic |
 | `make test` | builds, runs `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
 
 The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
@@ -66,6 +66,12 @@ shared lock, which you change only by asking for it. Open items stand in
 signoff/pending, one row each with its reason. Rows keyed `jms:` are checks
 of the run, and rows keyed `plan:` are cells, rows and faults of the plan that
 are not built yet.
+
+The specification's ratios against the kit's cells come from the kit
+comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
+sg13g2_mux2_1 and sg13g2_mux2_2, all four as extracted netlists, and its
+README gives the arcs, the definitions of delay and energy, and the figures of
+the latest sign-off run.
 
 ## Liberty and Verilog
 
