@@ -72,7 +72,7 @@ The specification's ratios against the kit's cells come from the kit
 comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
 sg13g2_mux2_1 and sg13g2_mux2_2, all four as extracted netlists, and its
 README gives the arcs, the definitions of delay and energy, and the figures of
-the latest sign-off run.
+a named sign-off run.
 
 ## Liberty and Verilog
 
