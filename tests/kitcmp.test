@@ -17,15 +17,15 @@ proc figures_of {path} {
 # write the good log with some values replaced; returns its path
 proc edited_log {name changes} {
     global cases folder
-    set channel [open $cases/good.log]
+    set channel [open $cases/good.out]
     set text [read $channel]
     close $channel
     foreach {measure value} $changes {
         if {[regsub -line "^($measure\\s*=\\s*)\\S+" $text "\\1$value" text] != 1} {
-            error "good.log has no line for $measure"
+            error "good.out has no line for $measure"
         }
     }
-    set path [file join $folder $name.log]
+    set path [file join $folder $name.out]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -42,7 +42,7 @@ proc figure {output name} {
 
 # Figures of a whole log
 test kitcmp-1 {good log gives every figure} -body {
-    lassign [figures_of $cases/good.log] code output
+    lassign [figures_of $cases/good.out] code output
     puts "good log: [regexp -all -line {^\w+ = } $output] figures"
     list $code [regexp -all -inline -line {^\w+ = \S+$} $output]
 } -result {0 {{jms_mux2_1_delay_ps = 170.146} {sg13g2_mux2_1_delay_ps = 188.555} {mux2_1_delay_ratio = 0.90237} {jms_mux2_1_energy_fj = 10.7084} {sg13g2_mux2_1_energy_fj = 9.779} {mux2_1_energy_ratio = 1.09504} {jms_mux2_2_delay_ps = 189.502} {sg13g2_mux2_2_delay_ps = 209.885} {mux2_2_delay_ratio = 0.902886} {jms_mux2_2_energy_fj = 13.8106} {sg13g2_mux2_2_energy_fj = 12.8834} {mux2_2_energy_ratio = 1.07197}}}
@@ -111,7 +111,7 @@ kitcmp: FILE: jms_mux2_1, A0 rise with A1 high, S low: delay -1e-13 s is not pos
 # Each window of the kit cell is given the load charge alone, and then 1 aC more.
 proc kit_supply {extra} {
     global cases
-    set values [kitcmp::read_log $cases/good.log]
+    set values [kitcmp::read_log $cases/good.out]
     set changes {}
     foreach arc {1 2 3 4 5 6} {
         foreach edge {rise fall} {
@@ -135,22 +135,22 @@ test kitcmp-15 {kit energy just below zero fails} -body {
 
 # Missing and garbled input
 test kitcmp-16 {missing log} -body {
-    figures_of $cases/absent.log
+    figures_of $cases/absent.out
 } -result {1 {kitcmp: reading FILE
 kitcmp: FILE: cannot read the ngspice log}}
 
 test kitcmp-17 {log without its end line} -body {
-    figures_of $cases/no_marker.log
+    figures_of $cases/no_marker.out
 } -result {1 {kitcmp: reading FILE
 kitcmp: FILE: the ngspice log ends without the line 'kitcmp measures complete'}}
 
 test kitcmp-18 {failed measure} -body {
-    figures_of $cases/missing_value.log
+    figures_of $cases/missing_value.out
 } -result {1 {kitcmp: reading FILE
 kitcmp: FILE: no value for delay_fall_jms1_1}}
 
 test kitcmp-19 {value that is no number} -body {
-    figures_of $cases/not_a_number.log
+    figures_of $cases/not_a_number.out
 } -result {1 {kitcmp: reading FILE
 kitcmp: FILE: value for supply_rise_kit1_3 is not a number: -nan}}
 
@@ -161,7 +161,7 @@ test kitcmp-20 {no log named and no SIGNOFF_DIR} -body {
 
 test kitcmp-21 {log read from SIGNOFF_DIR} -body {
     file mkdir $folder/run
-    file copy -force $cases/good.log $folder/run/run.log
+    file copy -force $cases/good.out $folder/run/run.log
     set code [catch {exec env SIGNOFF_DIR=$folder/run tclsh benches/kitcmp/kitcmp.tcl 2>@1} output]
     list $code [figure $output mux2_1_delay_ratio]
 } -result {0 0.90237}

@@ -35,8 +35,8 @@ namespace eval mux2 {
     variable a1_track 5
     variable x_track 8
 
-    # metal1 lanes, bottom edges in um
-    variable low_lane 0.55
+    # metal1 lanes, bottom edges in um; the lowest takes the supply cuts
+    variable low_lane [expr {$frame::ndiff_bottom + $frame::cut_in_active}]
     variable mid_lane 0.89
     variable a1_lane 0.985
     variable p_lane 2.22
@@ -45,12 +45,12 @@ namespace eval mux2 {
     # contact rows, bottom edges of the cuts in um
     variable sb_ncut 1.21
     variable sb_pcut 2.17
-    variable vdd_cut 3.07
+    variable vdd_cut [expr {$frame::pdiff_top - $frame::cut_in_active - $frame::cut}]
     variable x_ncuts {0.55 1.21}
     variable x_pcuts {2.22 2.56 2.90}
 
-    # gap: poly pad row centre, and the left edge of the diffusion strips
-    variable pad_y 1.75
+    # poly pads in the middle of the gap between the rows
+    variable pad_y [expr {($frame::ndiff_top + $frame::pdiff_bottom) / 2.0}]
     variable strip_left 0.11
 }
 
