@@ -21,12 +21,6 @@ set drawnSchematics {
     jms_mux2_2 cells/jms_mux2_2/jms_mux2_2.cdl
 }
 
-set extractedPairs {
-    jms_mux2_1 {sg13g2_mux2_1 10f}
-    jms_mux2_2 {sg13g2_mux2_2 20f}
-}
-set extractedCells {jms_mux2_1 jms_mux2_2 sg13g2_mux2_1 sg13g2_mux2_2}
-
 set portOrder {X A0 A1 S VDD VSS}
 set wireCap 1.5f
 
@@ -122,47 +116,8 @@ proc write_drawn_netlist {rundir} {
     return $netlist
 }
 
-# Extract the drawn and kit cells
-# Require each netlist to be newer than the start of this extraction.
-# A failed run of signoff could otherwise leave an older netlist in build/extracted.
-proc extract_netlists {} {
-    global projectRoot extractedCells portOrder
-    set command [list signoff extract signoff/jms.toml {*}$extractedCells]
-    puts "Extracting in $projectRoot: [join $command]"
-    set start [clock seconds]
-    set saved [pwd]
-    cd $projectRoot
-    set failed [catch {exec {*}$command 2>@1} output]
-    cd $saved
-    if {$failed} {
-        error "extraction failed: [join $command]\n$output"
-    }
-    puts $output
-
-    set netlists {}
-    foreach cell $extractedCells {
-        set path [file join $projectRoot build extracted $cell.spice]
-        if {![file readable $path]} {
-            error "extraction wrote no netlist for $cell: $path is missing"
-        }
-        if {[file mtime $path] < $start} {
-            error "extraction left $path from an earlier run"
-        }
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]
-                || [string tolower [regexp -all -inline {\S+} $ports]] ne [string tolower $portOrder]} {
-            error "$path: expected .subckt $cell $portOrder"
-        }
-        dict set netlists $cell $path
-    }
-    return $netlists
-}
-
 # Write one corner deck
-# An empty kitNetlist keeps the kit's schematic spice.
-proc write_deck {cell kit load corner netlist kitNetlist rundir} {
+proc write_deck {cell kit load corner netlist rundir} {
     global here corners
     lassign [dict get $corners $corner] model vdd temp
     set fh [open [file join $here mux2_sizing.sp]]
@@ -176,9 +131,6 @@ proc write_deck {cell kit load corner netlist kitNetlist rundir} {
         {^\.param vsupply=.*$} ".param vsupply=$vdd" \
         {^\.param cload=.*$} ".param cload=$load" \
         {^\.include study_mux2\.sp$} ".include [file normalize $netlist]"]
-    if {$kitNetlist ne ""} {
-        lappend edits {^\.include sg13g2_stdcell\.spice$} ".include [file normalize $kitNetlist]"
-    }
     foreach {pattern replacement} $edits {
         if {[regsub -line $pattern $text $replacement text] != 1} {
             error "mux2_sizing.sp: no line matches $pattern"
@@ -267,15 +219,22 @@ proc arc_label {name} {
 }
 
 # Size every cell at every corner
-# Each pair is cell {kit load netlist kitNetlist}.
+# Each pair is cell {kit load netlist}.
 proc measure_all {pairs rundir} {
     global corners jobOutput jobFailed
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
+    set fh [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set init [read $fh]
+    close $fh
+
+    # Hold each ngspice to one thread, which OMP_NUM_THREADS alone does not do
+    set fh [open [file join $rundir .spiceinit] w]
+    puts $fh "$init\nset num_threads=1"
+    close $fh
     set decks {}
     dict for {cell setup} $pairs {
-        lassign $setup kit load netlist kitNetlist
+        lassign $setup kit load netlist
         foreach corner [dict keys $corners] {
-            lappend decks $cell/$corner [write_deck $cell $kit $load $corner $netlist $kitNetlist $rundir]
+            lappend decks $cell/$corner [write_deck $cell $kit $load $corner $netlist $rundir]
         }
     }
     array unset jobFailed
@@ -331,10 +290,13 @@ proc schematic_pairs {argv rundir} {
     global here cells
     set studyNetlist [file join $here study_mux2.sp]
     if {[llength $argv] > 1} {
-        error "schematic mode takes one netlist at most: $argv"
+        error "the driver takes one netlist at most: $argv"
     }
     if {[llength $argv] == 1} {
         set studyNetlist [file normalize [lindex $argv 0]]
+    }
+    if {![file readable $studyNetlist]} {
+        error "cannot read netlist $studyNetlist"
     }
     set netlists [dict create drawn [write_drawn_netlist $rundir] study $studyNetlist]
     puts "Simulating [file tail [dict get $netlists drawn]] and [file tail $studyNetlist] against the kit"
@@ -342,52 +304,20 @@ proc schematic_pairs {argv rundir} {
     set pairs {}
     dict for {cell setup} $cells {
         lassign $setup variant kit load
-        dict set pairs $cell [list $kit $load [dict get $netlists $variant] ""]
+        dict set pairs $cell [list $kit $load [dict get $netlists $variant]]
     }
     return $pairs
 }
 
-# Pair the extracted cells
-proc extracted_pairs {argv} {
-    global extractedPairs
-    if {[llength $argv] > 0} {
-        error "extracted mode takes no netlist: $argv"
-    }
-    set netlists [extract_netlists]
-    puts "Simulating the extracted cells against the extracted kit cells"
-
-    set pairs {}
-    dict for {cell setup} $extractedPairs {
-        lassign $setup kit load
-        dict set pairs $cell [list $kit $load [dict get $netlists $cell] [dict get $netlists $kit]]
-    }
-    return $pairs
-}
-
-# Run one mode
+# Run the schematic comparison
 proc main {argv} {
     global here
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set mode schematic
-    if {[lindex $argv 0] in {schematic extracted}} {
-        set mode [lindex $argv 0]
-        set argv [lrange $argv 1 end]
-    }
-
-    # Keep each mode's decks apart
     set rundir [file join $here run]
-    if {$mode eq "extracted"} {
-        set rundir [file join $rundir extracted]
-    }
     file mkdir $rundir
-
-    if {$mode eq "extracted"} {
-        set pairs [extracted_pairs $argv]
-    } else {
-        set pairs [schematic_pairs $argv $rundir]
-    }
+    set pairs [schematic_pairs $argv $rundir]
 
     set results [measure_all $pairs $rundir]
     set table [report $results]

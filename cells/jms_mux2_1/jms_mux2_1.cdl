@@ -5,8 +5,8 @@
 * the kit's, with data next to n6 and the selects at the rails.  The select
 * inverter is as wide as the stack devices, because the worst arc is S to X
 * through sb.  The worst extracted delay over all arcs is 0.84 to 0.85 of the
-* kit's at 60 ps and 10 fF at every corner (benches/sizing, extracted mode,
-* run of 2026-12-20).
+* kit's at 60 ps and 10 fF at every corner (benches/kitcmp, run of
+* 2026-12-20).
 
 .SUBCKT jms_mux2_1 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B

@@ -4,7 +4,7 @@
 * The first stage is already stronger than the kit's, so the doubled n6 load
 * costs less than the output drive gains.  The worst extracted delay over all
 * arcs is 0.85 to 0.86 of the kit's at 60 ps and 20 fF at every corner
-* (benches/sizing, extracted mode, run of 2026-12-20).
+* (benches/kitcmp, run of 2026-12-20).
 
 .SUBCKT jms_mux2_2 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
