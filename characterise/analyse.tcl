@@ -3,6 +3,11 @@
 namespace eval analyse {
     # outputs must end each window within this share of the supply of their rail
     variable settled 0.02
+
+    # the printed sum of the leakage currents may differ from the sum of the
+    # printed currents by this share of their magnitudes, because every
+    # figure carries six digits
+    variable sum_tolerance 2e-5
 }
 
 # delay, transition and energy of every edge of one copy; leakage gives the
@@ -19,7 +24,7 @@ proc analyse::copy {data group edges load_pf vdd leakage label} {
     set results {}
     foreach edge $edges {
         lassign $edge slew direction start end
-        set where "$label, $direction edge at [format %.4g [expr {$slew * 1e12}]] ps slew"
+        set where "$label, $direction edge at [format %.4g [expr {$slew * 1e12}]] ps slew in [dict get $data path]"
 
         # output edge from where the output settles
         set before [measure::value_at $times $output $start $where]
@@ -73,30 +78,84 @@ proc analyse::charge {data group edges vdd label} {
     set results {}
     foreach edge $edges {
         lassign $edge slew direction start end
-        set where "$label, $direction edge at [format %.4g [expr {$slew * 1e12}]] ps slew"
+        set where "$label, $direction edge at [format %.4g [expr {$slew * 1e12}]] ps slew in [dict get $data path]"
         set charge [expr {-[measure::integral $times $current $start $end $where]}]
         lappend results [dict create slew $slew input $direction capacitance [expr {abs($charge) / $vdd}]]
     }
     return $results
 }
 
-# leakage power of each state from the printed supply currents
+# leakage power of each state from the printed supply currents; the deck
+# prints each state's current once and then its end marker
 proc analyse::leakage {path count vdd label} {
+    variable sum_tolerance
     if {![file readable $path]} {
         error "$label: no simulation output ($path missing)"
     }
     set channel [open $path]
-    set text [read $channel]
+    set lines [split [read $channel] "\n"]
     close $channel
+
+    # currents by state and their sum, up to the end marker
+    set currents [dict create]
+    set stated ""
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "jms-leakage-end"} {
+            set ended 1
+            break
+        }
+        if {[regexp {^leakage_sum\s*=\s*(\S+)$} $line -> stated]} {
+            if {![measure::finite $stated]} {
+                error "$label: line $number of $path holds the sum '$stated', no finite number"
+            }
+            continue
+        }
+        if {![regexp -nocase {^i\(vdd_} $line]} {continue}
+        if {![regexp -nocase {^i\(vdd_([0-9]+)\)\s*=\s*(\S+)$} $line -> index current]} {
+            error "$label: line $number of $path is no supply current: $line"
+        }
+        set index [scan $index %d]
+        if {$index >= $count} {
+            error "$label: line $number of $path names state $index, the deck has $count"
+        }
+        if {[dict exists $currents $index]} {
+            error "$label: line $number of $path gives the current of state $index again"
+        }
+        if {![measure::finite $current]} {
+            error "$label: supply current '$current' of state $index in $path is no finite number"
+        }
+        if {$current >= 0} {
+            error "$label: supply current $current of state $index in $path does not flow from the supply"
+        }
+        dict set currents $index $current
+    }
+    if {!$ended} {
+        error "$label: $path has no end marker, so the run did not finish"
+    }
+
     set powers {}
+    set sum 0.0
+    set magnitude 0.0
     for {set index 0} {$index < $count} {incr index} {
-        if {![regexp -nocase -line "^i\\(vdd_$index\\)\\s*=\\s*(\\S+)\\s*$" $text -> current]} {
+        if {![dict exists $currents $index]} {
             error "$label: supply current of state $index missing from $path"
         }
-        if {![string is double -strict $current]} {
-            error "$label: supply current '$current' of state $index is no number"
-        }
+        set current [dict get $currents $index]
+        set sum [expr {$sum + $current}]
+        set magnitude [expr {$magnitude + abs($current)}]
         lappend powers [expr {-$vdd * $current}]
+    }
+
+    # compare with the sum ngspice printed, to six digits as the currents
+    if {$stated eq ""} {
+        error "$label: $path has no sum of the supply currents"
+    }
+    if {abs($sum - $stated) > $sum_tolerance * $magnitude} {
+        error "$label: supply currents in $path add up to [format %.6e $sum], ngspice printed $stated"
     }
     return $powers
 }

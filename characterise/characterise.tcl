@@ -101,9 +101,10 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
         netlist $netlist cell $cell ports $ports pin [dict get $arc pin] output [dict get $arc output] \
         groups [lmap state $states {lindex $state 0}] slews [lmap slew $slews {expr {$slew * 1e-9}}] \
         settles $settles loads $loads steps $steps]
-    lassign [decks::transient $job] deck edges
+    lassign [decks::transient $job] deck edges vectors
     dict set job deck $deck
     dict set job edges $edges
+    dict set job vectors $vectors
     dict set job folder $folder
     dict set job label $label
     dict set job kind $kind
@@ -152,7 +153,7 @@ proc char::results {job} {
     set index 0
     foreach load [dict get $job loads] {
         lappend datas [measure::read_data [file join [dict get $job folder] data_$index.txt] \
-            "[dict get $job label], load [format %.4g $load] pF"]
+            [dict get $job vectors] "[dict get $job label], load [format %.4g $load] pF"]
         incr index
     }
     set found {}

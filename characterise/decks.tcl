@@ -117,7 +117,9 @@ proc decks::options {} {
 
 # transient deck: one copy per side state in groups; the seven slews run
 # as successive edges, once for each load, with that load's settle time
-# and maximum time step
+# and maximum time step.  Each data file ends with the row count and the
+# mean of every vector as ngspice computed them, then an end marker, so a
+# cut or damaged file can't pass for a finished one.
 proc decks::transient {job} {
     dict with job {}
     set pwl [decks::waveform $slews $vdd]
@@ -141,7 +143,9 @@ proc decks::transient {job} {
         set stop [expr {[lindex $edges end 3] + 5 * $step}]
         lappend runs "alterparam settle=[format %.6e $settle]" "alterparam load=[format %.6e [expr {$load * 1e-12}]]" \
             "reset" "tran [format %.3e [expr {$step / 10}]] [format %.6e $stop] 0 [format %.3e $step]" \
-            "wrdata data_$index.txt [join $vectors { }]" "destroy all"
+            "wrdata data_$index.txt [join $vectors { }]" \
+            "print length(time) [join [lmap vector $vectors {string cat mean( $vector )}] { }] >> data_$index.txt" \
+            "echo jms-data-end >> data_$index.txt" "destroy all"
         incr index
     }
     set text [decks::fill table.sp [dict create \
@@ -149,10 +153,11 @@ proc decks::transient {job} {
         VDD $vdd SOURCES [join $sources "\n"] INSTANCES [join $instances "\n"] \
         SETTLE [format %.6e [lindex $settles 0]] LOAD [format %.6e [expr {[lindex $loads 0] * 1e-12}]] \
         RUNS [join $runs "\n"]]]
-    return [list $text $all_edges]
+    return [list $text $all_edges $vectors]
 }
 
-# DC deck: one copy per full input assignment, each on its own supply
+# DC deck: one copy per full input assignment, each on its own supply; the
+# sum of the currents follows them as a check on the printed values
 proc decks::leakage {job} {
     dict with job {}
     set instances {}
@@ -164,6 +169,8 @@ proc decks::leakage {job} {
         lappend prints "print i(VDD_$index)"
         incr index
     }
+    set currents [lmap print $prints {lindex $print 1}]
+    lappend prints "let leakage_sum = [join $currents +]" "print leakage_sum" "echo jms-leakage-end"
     decks::fill leakage.sp [dict create \
         TITLE $title MODEL $model TEMP $temp OPTIONS [decks::options] NETLIST $netlist \
         VDD $vdd INSTANCES [join $instances "\n"] PRINTS [join $prints "\n"]]

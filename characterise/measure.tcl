@@ -1,44 +1,129 @@
 # Waveform measures
 
-namespace eval measure {}
+namespace eval measure {
+    # a column's mean may differ from the one ngspice states by this share of
+    # its mean magnitude, which covers the eight digits of the written data
+    variable mean_tolerance 1e-6
+}
 
-# read an ngspice wrdata file with one time column and vector names
-proc measure::read_data {path label} {
-    if {![file exists $path]} {
+# true for a finite decimal number, as ngspice writes them
+proc measure::finite {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# read an ngspice wrdata file written by a deck of decks::transient: the
+# vector names, one row per time point, then the deck's trailer of the row
+# count and every column's mean, and its end marker
+proc measure::read_data {path names label} {
+    variable mean_tolerance
+    if {![file readable $path]} {
         error "$label: no simulation data ($path missing)"
     }
     set channel [open $path]
-    set header [gets $channel]
-    set names [regexp -all -inline {\S+} $header]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        close $channel
-        error "$label: unreadable data header in $path"
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    # header: time, then each vector the deck wrote, once each
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] == 0} {
+        error "$label: $path is empty"
     }
-    set count [llength $names]
-    foreach name $names {set columns($name) {}}
+    set wanted [concat time $names]
+    if {[string tolower $header] ne [string tolower $wanted]} {
+        if {[llength [lsort -unique [string tolower $header]]] != [llength $header]} {
+            error "$label: $path names a column twice: $header"
+        }
+        error "$label: columns of $path are '$header', the deck wrote '$wanted'"
+    }
+    set count [llength $header]
+    foreach name $header {set columns($name) {}}
+
+    # rows up to the trailer
     set number 1
-    while {[gets $channel line] >= 0} {
+    set trailer [llength $lines]
+    set previous ""
+    foreach line [lrange $lines 1 end] {
         incr number
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] == 0} {continue}
+        if {[string match "*=*" $line] || [lindex $values 0] eq "jms-data-end"} {
+            set trailer [expr {$number - 1}]
+            break
+        }
         if {[llength $values] != $count} {
-            close $channel
             error "$label: line $number of $path has [llength $values] values, expected $count"
         }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} {
-                close $channel
-                error "$label: line $number of $path holds '$value', no number"
+        foreach name $header value $values {
+            if {![measure::finite $value]} {
+                error "$label: line $number of $path holds '$value', no finite number"
             }
             lappend columns($name) $value
         }
+        set time [lindex $values 0]
+        if {$previous ne "" && $time <= $previous} {
+            error "$label: time does not increase at line $number of $path"
+        }
+        set previous $time
     }
-    close $channel
-    if {$number < 3} {
+    set rows [llength $columns(time)]
+    if {$rows == 0} {
         error "$label: $path holds no data rows"
     }
-    set data [dict create names $names]
-    foreach name $names {
+
+    # trailer: row count and means as ngspice computed them, then the marker
+    set stated [dict create]
+    set ended 0
+    set number $trailer
+    foreach line [lrange $lines $trailer end] {
+        incr number
+        if {[string trim $line] eq ""} {continue}
+        if {$ended} {
+            error "$label: line $number of $path follows the end marker"
+        }
+        if {[string trim $line] eq "jms-data-end"} {
+            set ended 1
+        } elseif {[regexp {^(\S+) = (\S+)$} [string trim $line] -> key value] && [measure::finite $value]} {
+            if {[dict exists $stated $key]} {
+                error "$label: line $number of $path repeats $key"
+            }
+            dict set stated $key $value
+        } else {
+            error "$label: line $number of $path is no trailer line: [string trim $line]"
+        }
+    }
+    if {!$ended} {
+        error "$label: $path has no end marker, so the run did not finish writing it"
+    }
+    if {![dict exists $stated length(time)]} {
+        error "$label: trailer of $path has no row count"
+    }
+    if {[dict get $stated length(time)] != $rows} {
+        error "$label: $path holds $rows rows, its trailer states [format %.0f [dict get $stated length(time)]]"
+    }
+    foreach name $header {
+        set key "mean([string tolower $name])"
+        if {$name eq "time"} {continue}
+        if {![dict exists $stated $key]} {
+            error "$label: trailer of $path has no $key"
+        }
+        set sum 0.0
+        set magnitude 0.0
+        foreach value $columns($name) {
+            set sum [expr {$sum + $value}]
+            set magnitude [expr {$magnitude + abs($value)}]
+        }
+        set mean [expr {$sum / $rows}]
+        set allowed [expr {$mean_tolerance * $magnitude / $rows + 1e-30}]
+        if {abs($mean - [dict get $stated $key]) > $allowed} {
+            error "$label: column $name of $path has mean [format %.8e $mean], its trailer states [dict get $stated $key]"
+        }
+    }
+    if {[dict size $stated] != [llength $header]} {
+        error "$label: trailer of $path holds [dict size $stated] figures, expected [llength $header]"
+    }
+
+    set data [dict create path $path names $header]
+    foreach name $header {
         dict set data column $name $columns($name)
     }
     return $data
@@ -52,7 +137,7 @@ proc measure::column {data name label} {
             return [dict get $data column $candidate]
         }
     }
-    error "$label: vector $name missing from the simulation data"
+    error "$label: vector $name missing from [dict get $data path]"
 }
 
 # index of the last point at or before time t (0 when t is before the data)
