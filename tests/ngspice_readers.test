@@ -82,6 +82,13 @@ foreach {name expected} {
     } -result [list 1 $expected]
 }
 
+# A swap of two values that changes each column's mean by less than the
+# tolerance gets through.  The currents of row 2 move by 41 pA for 0.1 ps.
+test ngspice-data_swapped_small_currents {miss: waveform data with two small currents swapped is read} -body {
+    set data [measure::read_data $cases/data_swapped_small_currents.txt $probe_vectors probe]
+    lindex [measure::column $data i(VIN_0) probe] 0
+} -result -2.53999470e-11
+
 # a mean just inside and just past the tolerance of 1e-6 of the mean magnitude
 proc ngspice_stated_mean {stated} {
     set channel [open $::cases/data_good.txt]
