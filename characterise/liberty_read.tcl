@@ -1,111 +1,393 @@
 # Liberty reader
 
-namespace eval libread {}
+namespace eval libread {
+    # simple attributes that hold a number
+    variable numeric {
+        area capacitance rise_capacitance fall_capacitance max_capacitance
+        min_capacitance max_transition cell_leakage_power value
+        process temperature voltage nom_process nom_temperature nom_voltage
+        default_cell_leakage_power default_fanout_load default_inout_pin_cap
+        default_input_pin_cap default_leakage_power_density
+        default_max_transition default_output_pin_cap slew_derate_from_library
+        input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+    }
 
-# tokens: words, quoted strings and the symbols ( ) { } : ; ,
-proc libread::tokens {text path} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
+    # table groups, each with its kind of template
+    variable tables {
+        cell_rise lu_table_template cell_fall lu_table_template
+        rise_transition lu_table_template fall_transition lu_table_template
+        rise_power power_lut_template fall_power power_lut_template
+    }
+
+    # parser state
+    variable path ""
+    variable tokens {}
+    variable position 0
+    variable closed 0
+}
+
+# tokens as {type value line}: words, strings and the symbols ( ) { } : ; ,
+proc libread::tokens {text} {
+    variable path
     set tokens {}
+    set line 1
     set length [string length $text]
     set index 0
     while {$index < $length} {
         set char [string index $text $index]
-        if {[string is space $char]} {
+        if {$char eq "\n"} {
+            incr line
             incr index
+        } elseif {[string is space $char]} {
+            incr index
+        } elseif {[string range $text $index [expr {$index + 1}]] eq "/*"} {
+            set end [string first "*/" $text [expr {$index + 2}]]
+            if {$end < 0} {error "$path:$line: comment not closed"}
+            incr line [regexp -all {\n} [string range $text $index $end]]
+            set index [expr {$end + 2}]
+        } elseif {$char eq "\\"} {
+            if {![regexp -start $index {\A\\[ \t\r]*\n} $text continuation]} {
+                error "$path:$line: backslash not at the end of the line"
+            }
+            incr index [string length $continuation]
+            incr line
         } elseif {$char eq "\""} {
             set end [string first "\"" $text [expr {$index + 1}]]
-            if {$end < 0} {error "$path: unterminated string"}
-            lappend tokens [list string [string range $text [expr {$index + 1}] [expr {$end - 1}]]]
+            set newline [string first "\n" $text $index]
+            if {$end < 0 || ($newline >= 0 && $newline < $end)} {
+                error "$path:$line: string not closed on its line"
+            }
+            lappend tokens [list string [string range $text [expr {$index + 1}] [expr {$end - 1}]] $line]
             set index [expr {$end + 1}]
         } elseif {[string first $char "(){}:;,"] >= 0} {
-            lappend tokens [list symbol $char]
+            lappend tokens [list symbol $char $line]
             incr index
         } else {
-            regexp -start $index {[^\s"(){}:;,]+} $text word
-            lappend tokens [list word $word]
+            regexp -start $index {[^\s"(){}:;,\\]+} $text word
+            lappend tokens [list word $word $line]
             incr index [string length $word]
         }
     }
+    lappend tokens [list end "" $line]
     return $tokens
 }
 
-# parse into nested groups: {kind name attributes groups}
-proc libread::parse {path} {
-    if {![file readable $path]} {
-        error "cannot read Liberty $path"
+# Parse a Liberty file into nested groups {kind arguments attributes groups
+# line lines}. Attributes is a dictionary of names and values, lines gives
+# for each name the line of the name and then of each argument.
+proc libread::parse {file {cells {}}} {
+    variable path $file
+    variable tokens
+    variable position 0
+    variable closed
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: cannot read Liberty"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set tokens [libread::tokens $text $path]
-    set position 0
-    set group [libread::group $tokens position $path]
-    return $group
+
+    # one library group and nothing after it
+    set tokens [libread::tokens $text]
+    lassign [lindex $tokens 0] type value line
+    if {$type eq "end"} {error "$path: empty, no library group"}
+    if {$type ne "word" || $value ne "library"} {
+        error "$path:$line: '$value' where the library group should begin"
+    }
+    set library [libread::group]
+    lassign [lindex $tokens $position] type value line
+    if {$type ne "end"} {
+        error "$path:$line: '$value' after the end of library [lindex $library 1 0] at line $closed"
+    }
+
+    set tokens {}
+    libread::check $library {}
+
+    # cells the caller expects
+    foreach cell $cells {
+        if {[llength [libread::children $library cell $cell]] == 0} {
+            error "$path: cell $cell missing"
+        }
+    }
+    return $library
 }
 
-# one group from position: kind ( args ) { body }
-proc libread::group {tokens positionName path} {
-    upvar $positionName position
-    set kind [lindex $tokens $position 1]
+# one group from the position: kind ( arguments ) { body }
+proc libread::group {} {
+    variable path
+    variable tokens
+    variable position
+    variable closed
+    lassign [lindex $tokens $position] type kind line
     incr position
-    set arguments [libread::arguments $tokens position $path]
+    set arguments [lmap value [libread::arguments $kind $line] {lindex $value 0}]
     if {[lindex $tokens $position 1] ne "\{"} {
-        error "$path: group $kind has no body"
+        error "$path:$line: group $kind has no body"
     }
     incr position
     set attributes {}
     set groups {}
+    set lines {}
+    set named {}
     while {1} {
-        if {$position >= [llength $tokens]} {error "$path: group $kind is not closed"}
-        set token [lindex $tokens $position]
-        if {[lindex $token 1] eq "\}"} {
+        lassign [lindex $tokens $position] type name at
+        if {$type eq "end"} {
+            error "$path:$line: group $kind ([join $arguments {, }]) is not closed"
+        }
+        if {$type eq "symbol" && $name eq "\}"} {
+            set closed $at
             incr position
             break
         }
-        set name [lindex $token 1]
-        set next [lindex $tokens [expr {$position + 1}] 1]
-        if {$next eq ":"} {
-            set position [expr {$position + 2}]
-            set value [lindex $tokens $position 1]
-            incr position
-            if {[lindex $tokens $position 1] ne ";"} {error "$path: attribute $name is not ended by ;"}
-            incr position
-            lappend attributes $name $value
-        } elseif {$next eq "("} {
-            set mark $position
-            incr position
-            set values [libread::arguments $tokens position $path]
-            if {[lindex $tokens $position 1] eq "\{"} {
-                set position $mark
-                lappend groups [libread::group $tokens position $path]
-            } else {
-                if {[lindex $tokens $position 1] eq ";"} {incr position}
-                lappend attributes $name $values
-            }
-        } else {
-            error "$path: unexpected '$name' in group $kind"
+        if {$type ne "word"} {
+            error "$path:$at: unexpected '$name' in group $kind"
         }
+        set next [lindex $tokens [expr {$position + 1}] 1]
+
+        # simple attribute: name : value ;
+        if {$next eq ":"} {
+            incr position 2
+            lassign [lindex $tokens $position] type value
+            if {$type ni {word string}} {
+                error "$path:$at: attribute $name has no value"
+            }
+            incr position
+            if {[lindex $tokens $position 1] ne ";"} {
+                error "$path:$at: attribute $name is not ended by ;"
+            }
+            incr position
+            if {[dict exists $lines $name]} {
+                error "$path:$at: attribute $name given twice in group $kind (first at line [lindex [dict get $lines $name] 0])"
+            }
+            lappend attributes $name $value
+            dict set lines $name [list $at]
+            continue
+        }
+        if {$next ne "("} {
+            error "$path:$at: unexpected '$name' in group $kind"
+        }
+
+        # group, or complex attribute: name ( values ) ;
+        set mark $position
+        incr position
+        set values [libread::arguments $name $at]
+        if {[lindex $tokens $position 1] eq "\{"} {
+            set position $mark
+            set child [libread::group]
+            set key [list $name [lindex $child 1 0]]
+            if {[llength [lindex $child 1]] > 0} {
+                if {[dict exists $named $key]} {
+                    error "$path:$at: $name [lindex $child 1 0] given twice in group $kind (first at line [dict get $named $key])"
+                }
+                dict set named $key $at
+            }
+            lappend groups $child
+            continue
+        }
+        if {[lindex $tokens $position 1] ne ";"} {
+            error "$path:$at: attribute $name (...) is not ended by ;"
+        }
+        incr position
+        if {[dict exists $lines $name]} {
+            error "$path:$at: attribute $name given twice in group $kind (first at line [lindex [dict get $lines $name] 0])"
+        }
+        lappend attributes $name [lmap value $values {lindex $value 0}]
+        dict set lines $name [list $at {*}[lmap value $values {lindex $value 1}]]
     }
-    return [list $kind $arguments $attributes $groups]
+    return [list $kind $arguments $attributes $groups $line $lines]
 }
 
-# ( a, b, ... ) as a list
-proc libread::arguments {tokens positionName path} {
-    upvar $positionName position
+# ( a, b, ... ) as a list of {value line}
+proc libread::arguments {name line} {
+    variable path
+    variable tokens
+    variable position
     if {[lindex $tokens $position 1] ne "("} {
-        error "$path: expected ( at token $position"
+        error "$path:$line: ( missing after $name"
     }
     incr position
     set values {}
-    while {[lindex $tokens $position 1] ne ")"} {
-        if {$position >= [llength $tokens]} {error "$path: unclosed ("}
-        set token [lindex $tokens $position]
-        if {[lindex $token 1] ne ","} {lappend values [lindex $token 1]}
+    if {[lindex $tokens $position 1] eq ")"} {
         incr position
+        return $values
     }
-    incr position
+    while {1} {
+        lassign [lindex $tokens $position] type value at
+        if {$type ni {word string}} {
+            error "$path:$at: ( of $name at line $line is not closed, '$value' found"
+        }
+        lappend values [list $value $at]
+        incr position
+        lassign [lindex $tokens $position] type value at
+        incr position
+        if {$value eq ")" && $type eq "symbol"} {break}
+        if {$value ne "," || $type ne "symbol"} {
+            error "$path:$at: ( of $name at line $line is not closed, '$value' found"
+        }
+    }
     return $values
+}
+
+# Match a finite decimal number by pattern, because string is double also
+# takes inf, nan and 0x10.
+proc libread::number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}
+}
+
+# a count and its noun
+proc libread::count {number noun} {
+    if {$number == 1} {return "1 $noun"}
+    return "$number ${noun}s"
+}
+
+# entries of an index or of one values row
+proc libread::entries {text} {
+    lmap entry [split $text ,] {string trim $entry}
+}
+
+# check a group and every group below it
+proc libread::check {group templates} {
+    variable path
+    variable numeric
+    variable tables
+    lassign $group kind arguments attributes children line lines
+
+    # numbers of simple attributes
+    foreach name $numeric {
+        if {[dict exists $attributes $name] && ![libread::number [dict get $attributes $name]]} {
+            error "$path:[lindex [dict get $lines $name] 0]: $name '[dict get $attributes $name]' is no finite number"
+        }
+    }
+
+    # indices of finite, increasing numbers
+    foreach name {index_1 index_2 index_3} {
+        if {![dict exists $attributes $name]} continue
+        set values [dict get $attributes $name]
+        set at [lindex [dict get $lines $name] 0]
+        if {[llength $values] != 1} {
+            error "$path:$at: $name of $kind has [llength $values] strings, 1 needed"
+        }
+        set previous ""
+        foreach entry [libread::entries [lindex $values 0]] {
+            if {![libread::number $entry]} {
+                error "$path:$at: '$entry' in $name of $kind is no finite number"
+            }
+            if {$previous ne "" && $entry <= $previous} {
+                error "$path:$at: $name of $kind does not increase at $entry"
+            }
+            set previous $entry
+        }
+    }
+
+    # templates of the library
+    if {$kind eq "library"} {
+        foreach child $children {
+            if {[lindex $child 0] in {lu_table_template power_lut_template}} {
+                dict set templates [lindex $child 0] [lindex $child 1 0] $child
+            }
+        }
+    }
+
+    # every related_pin names a pin of the cell
+    if {$kind eq "cell"} {
+        set pins {}
+        foreach pin [libread::children $group pin] {
+            lappend pins {*}[lindex $pin 1]
+        }
+        libread::related $group $pins [lindex $arguments 0]
+    }
+
+    if {[dict exists $tables $kind] || [dict exists $attributes values]} {
+        libread::table $group $templates
+    }
+    foreach child $children {
+        libread::check $child $templates
+    }
+}
+
+# related_pin of every group below a cell
+proc libread::related {group pins cell} {
+    variable path
+    foreach child [lindex $group 3] {
+        lassign $child kind arguments attributes children line lines
+        if {$kind eq "timing" && ![dict exists $attributes related_pin]} {
+            error "$path:$line: timing group in cell $cell has no related_pin"
+        }
+        if {[dict exists $attributes related_pin]} {
+            set related [dict get $attributes related_pin]
+            set at [lindex [dict get $lines related_pin] 0]
+            if {[llength $related] == 0} {
+                error "$path:$at: related_pin is empty"
+            }
+            foreach name $related {
+                if {$name ni $pins} {
+                    error "$path:$at: related_pin $name is no pin of cell $cell"
+                }
+            }
+        }
+        libread::related $child $pins $cell
+    }
+}
+
+# a table's values against its own index or its template's
+proc libread::table {group templates} {
+    variable path
+    variable tables
+    lassign $group kind arguments attributes children line lines
+    set template [lindex $arguments 0]
+    if {![dict exists $attributes values]} {
+        error "$path:$line: $kind table has no values"
+    }
+
+    # indices of the table, else of its template
+    set source {}
+    if {$template ne "scalar"} {
+        set family lu_table_template
+        if {[dict exists $tables $kind]} {set family [dict get $tables $kind]}
+        if {![dict exists $templates $family $template]} {
+            error "$path:$line: $kind uses $family $template, which the library does not define"
+        }
+        set source [lindex [dict get $templates $family $template] 2]
+    }
+    set sizes {}
+    foreach name {index_1 index_2 index_3} {
+        if {[dict exists $attributes $name]} {
+            lappend sizes [llength [libread::entries [lindex [dict get $attributes $name] 0]]]
+        } elseif {[dict exists $source $name]} {
+            lappend sizes [llength [libread::entries [lindex [dict get $source $name] 0]]]
+        } else {
+            break
+        }
+    }
+    switch [llength $sizes] {
+        0 {set rows 1; set columns 1}
+        1 {set rows 1; set columns [lindex $sizes 0]}
+        2 {lassign $sizes rows columns}
+        default {error "$path:$line: $kind has three indices, which the reader does not take"}
+    }
+
+    # rows, then numbers in each row
+    set values [dict get $attributes values]
+    set at [dict get $lines values]
+    if {[llength $values] != $rows} {
+        error "$path:[lindex $at 0]: $kind has [libread::count [llength $values] row] of values, index_1 has $rows"
+    }
+    foreach row $values rowline [lrange $at 1 end] {
+        set entries [libread::entries $row]
+        if {[llength $entries] != $columns} {
+            set index [expr {$rows == 1 ? "index_1" : "index_2"}]
+            error "$path:$rowline: $kind values row has [libread::count [llength $entries] number], $index has $columns"
+        }
+        foreach entry $entries {
+            if {![libread::number $entry]} {
+                error "$path:$rowline: '$entry' in $kind values is no finite number"
+            }
+        }
+    }
 }
 
 # subgroups of a kind, optionally of one name
@@ -126,8 +408,15 @@ proc libread::attribute {group name {default ""}} {
     return $default
 }
 
+# line of a group, or of one of its attributes
+proc libread::line {group {name ""}} {
+    if {$name eq ""} {return [lindex $group 4]}
+    set lines [lindex $group 5]
+    if {[dict exists $lines $name]} {return [lindex [dict get $lines $name] 0]}
+    return [lindex $group 4]
+}
+
 # table group as rows of numbers
 proc libread::values {table} {
-    set rows [libread::attribute $table values]
-    lmap row $rows {split [string map {" " ""} $row] ,}
+    lmap row [libread::attribute $table values] {libread::entries $row}
 }
