@@ -22,6 +22,19 @@ namespace eval libread {
         rise_power power_lut_template fall_power power_lut_template
     }
 
+    # Delays and transitions grow with the load, so a row of one of these
+    # tables that falls along index_2 has had numbers moved.
+    variable rising {cell_rise cell_fall rise_transition fall_transition}
+
+    # attributes that every group of these kinds must carry
+    variable required {
+        lu_table_template {variable_1 index_1}
+        power_lut_template {variable_1 index_1}
+        leakage_power {value when}
+        pin {direction}
+        internal_power {related_pin}
+    }
+
     # parser state
     variable path ""
     variable tokens {}
@@ -254,6 +267,7 @@ proc libread::check {group templates} {
     variable path
     variable numeric
     variable tables
+    variable required
     lassign $group kind arguments attributes children line lines
 
     # numbers of simple attributes
@@ -292,13 +306,24 @@ proc libread::check {group templates} {
         }
     }
 
-    # every related_pin names a pin of the cell
+    # attributes that the groups of a characterised library carry
+    if {[dict exists $required $kind]} {
+        foreach name [dict get $required $kind] {
+            if {![dict exists $attributes $name]} {
+                error "$path:$line: $kind group has no $name"
+            }
+        }
+    }
+
+    # every related_pin names a pin of the cell, every condition and
+    # function only its inputs
     if {$kind eq "cell"} {
         set pins {}
         foreach pin [libread::children $group pin] {
             lappend pins {*}[lindex $pin 1]
         }
         libread::related $group $pins [lindex $arguments 0]
+        libread::conditions $group [lindex $arguments 0]
     }
 
     if {[dict exists $tables $kind] || [dict exists $attributes values]} {
@@ -306,6 +331,47 @@ proc libread::check {group templates} {
     }
     foreach child $children {
         libread::check $child $templates
+    }
+}
+
+# when and function strings of a cell against its input pins
+proc libread::conditions {group cell} {
+    variable path
+    set inputs {}
+    foreach pin [libread::children $group pin] {
+        if {[libread::attribute $pin direction] eq "input"} {
+            lappend inputs {*}[lindex $pin 1]
+        }
+    }
+
+    # leakage states: inputs only, each once, and no state twice
+    set states {}
+    foreach leakage [libread::children $group leakage_power] {
+        set when [libread::attribute $leakage when]
+        set at [libread::line $leakage when]
+        set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $when]
+        foreach name $names {
+            if {$name ni $inputs} {
+                error "$path:$at: when \"$when\" names $name, which is no input of cell $cell"
+            }
+        }
+        if {[llength [lsort -unique $names]] != [llength $names]} {
+            error "$path:$at: when \"$when\" names a pin twice"
+        }
+        if {[dict exists $states $when]} {
+            error "$path:$at: leakage state \"$when\" given twice in cell $cell (first at line [dict get $states $when])"
+        }
+        dict set states $when $at
+    }
+
+    # output functions of the inputs
+    foreach pin [libread::children $group pin] {
+        set function [libread::attribute $pin function]
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+            if {$name ni $inputs} {
+                error "$path:[libread::line $pin function]: function \"$function\" of pin [lindex $pin 1 0] names $name, which is no input of cell $cell"
+            }
+        }
     }
 }
 
@@ -337,6 +403,7 @@ proc libread::related {group pins cell} {
 proc libread::table {group templates} {
     variable path
     variable tables
+    variable rising
     lassign $group kind arguments attributes children line lines
     set template [lindex $arguments 0]
     if {![dict exists $attributes values]} {
@@ -382,10 +449,15 @@ proc libread::table {group templates} {
             set index [expr {$rows == 1 ? "index_1" : "index_2"}]
             error "$path:$rowline: $kind values row has [libread::count [llength $entries] number], $index has $columns"
         }
+        set previous ""
         foreach entry $entries {
             if {![libread::number $entry]} {
                 error "$path:$rowline: '$entry' in $kind values is no finite number"
             }
+            if {$kind in $rising && $previous ne "" && $entry < $previous} {
+                error "$path:$rowline: $kind values row falls from $previous to $entry along index_2"
+            }
+            set previous $entry
         }
     }
 }

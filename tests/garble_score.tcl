@@ -136,8 +136,32 @@ proc garble::merge {path} {
     list 0 $text
 }
 
+# a parsed group without its line numbers, each table with the indices it
+# takes from its template written out
+proc garble::canonical {group templates} {
+    lassign $group kind arguments attributes children
+    if {$kind eq "library"} {
+        foreach child $children {
+            if {[lindex $child 0] in {lu_table_template power_lut_template}} {
+                dict set templates [lindex $child 1 0] [lindex $child 2]
+            }
+        }
+    }
+    if {[dict exists $attributes values] && [dict exists $templates [lindex $arguments 0]]} {
+        foreach name {index_1 index_2} {
+            if {![dict exists $attributes $name]} {
+                dict set attributes $name [dict get $templates [lindex $arguments 0] $name]
+            }
+        }
+        set attributes [dict create index_1 [dict get $attributes index_1] index_2 [dict get $attributes index_2] \
+            {*}[dict remove $attributes index_1 index_2]]
+    }
+    list $kind $arguments $attributes [lmap child $children {garble::canonical $child $templates}]
+}
+
 proc garble::liberty {path} {
-    list [catch {libread::parse $path {jms_mux2_1 jms_mux2_2}} result] $result
+    set code [catch {garble::canonical [libread::parse $path {jms_mux2_1 jms_mux2_2}] {}} result]
+    list $code $result
 }
 
 proc garble::specify {path} {

@@ -119,13 +119,21 @@ test specify-9 {index_1 and index_2 swapped in a table of 2 by 3} -body {
     libtest::specify swapped_tokens
 } -result {1 {error: FILE:77: cell_fall has 2 rows of values, index_1 has 3}}
 
-test liberty-10 {miss: two numbers swapped inside a values row get through} -body {
+test liberty-10 {two delays swapped inside a values row fall along the load} -body {
     libtest::parse swapped_numbers
+} -result {FILE:50: cell_rise values row falls from 0.196336 to 0.156867 along index_2}
+
+test specify-10 {two delays swapped inside a values row} -body {
+    libtest::specify swapped_numbers
+} -result {1 {error: FILE:50: cell_rise values row falls from 0.196336 to 0.156867 along index_2}}
+
+test liberty-10b {miss: two numbers swapped inside a rise_power row get through} -body {
+    libtest::parse swapped_power_numbers
 } -result ok
 
-test specify-10 {miss: two numbers swapped inside a values row change the A0 rise delay} -body {
-    list {*}[libtest::specify swapped_numbers] [lindex [libtest::paths swapped_numbers] 0]
-} -result {0 {} {        (A0 => X) = (0.1963, 0.1678);}}
+test liberty-10c {miss: a deleted timing_type line gets through} -body {
+    libtest::parse deleted_timing_type
+} -result ok
 
 test liberty-11 {miss: the related pins of two timing groups swapped get through} -body {
     libtest::parse swapped_related_pins
@@ -368,3 +376,40 @@ test specify-33 {missing Liberty} -body {
 } -result {1 {error: FILE: cannot read Liberty}}
 
 file delete -force $libtest::folder
+
+# leakage states, functions and rows along the load
+test liberty-50 {the probe cell with states and a function parses} -body {
+    libtest::parse probe_states probe_1
+} -result ok
+
+test liberty-51 {leakage state naming the output} -body {
+    libtest::parse when_output probe_1
+} -result {FILE:16: when "X" names X, which is no input of cell probe_1}
+
+test liberty-52 {leakage state naming a pin twice} -body {
+    libtest::parse when_twice probe_1
+} -result {FILE:16: when "A&A" names a pin twice}
+
+test liberty-53 {leakage state given twice} -body {
+    libtest::parse state_twice probe_1
+} -result {FILE:16: leakage state "A" given twice in cell probe_1 (first at line 12)}
+
+test liberty-54 {function naming the output} -body {
+    libtest::parse function_output probe_1
+} -result {FILE:20: function "X" of pin X names X, which is no input of cell probe_1}
+
+test liberty-55 {leakage state without its value} -body {
+    libtest::parse leakage_no_value probe_1
+} -result {FILE:14: leakage_power group has no value}
+
+test liberty-56 {two equal delays along the load pass} -body {
+    libtest::parse row_equal probe_1
+} -result ok
+
+test liberty-57 {a delay 1e-7 ns below its neighbour on the lighter load fails} -body {
+    libtest::parse row_falls probe_1
+} -result {FILE:24: cell_rise values row falls from 0.0652533 to 0.0652532 along index_2}
+
+test liberty-58 {template without index_1} -body {
+    libtest::parse template_no_index probe_1
+} -result {FILE:3: lu_table_template group has no index_1}
