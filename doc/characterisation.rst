@@ -57,6 +57,22 @@ where nothing does. On a deck of seven jms_mux2_1 copies, delays and
 transitions taken this way lay within 0.2 ps of a run with a 1 ps step, while
 a plain 10 ps step had put a 21 ps transition 0.6 ps high.
 
+Simulation output
+-----------------
+
+Each transient run writes its waveforms with ``wrdata`` and then appends a
+trailer to the same file: the row count (``length(time)``) and the mean of
+every vector, as ngspice computes them, and the line ``jms-data-end``. The
+reader takes a file only when its vector names are exactly those the deck
+wrote, every number is finite, time increases from row to row, the rows match
+the count, and each column's mean matches the trailer within 1e-6 of the
+column's mean magnitude. A file cut short, a row lost or doubled, or two
+values moved between columns stops the run with the file named. The leakage
+deck prints the supply current of every state, their sum and the line
+``jms-leakage-end``. Each state must be printed once with a finite current
+that flows from the supply, and the currents must add up to the printed sum
+within 2e-5 of their magnitudes, because each carries six digits.
+
 Power and capacitance
 ---------------------
 

@@ -30,6 +30,7 @@ test ngspice-probe-1 {the decks write what the good cases hold} -body {
         lappend same [expr {$text eq [read $channel]}]
         close $channel
     }
+    file delete -force $folder
     set same
 } -result {1 1}
 
