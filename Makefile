@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
+CDL := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 CDL_OK := $(CELLS:%=build/cdl/%.ok)
 
 export PDK_ROOT PDK
@@ -26,7 +27,7 @@ CHARACTERISER := $(wildcard characterise/*.tcl characterise/templates/*.sp)
 
 all: layout extract characterise build/verilog/jms.v
 
-layout: cells build/lef/jms.lef check-cdl
+layout: cells build/lef/jms.lef check-cdl build/lef/jms.pins.ok
 
 extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
@@ -75,7 +76,7 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl frame/frame.tcl frame/run.tcl $$(wildcar
 	    || { grep -h "^error" build/log/$(1).magic.log; echo "error: layout script cells/$(1)/$(1).tcl failed, see build/log/$(1).magic.log"; exit 1; }
 	@test -f $$@ || { echo "error: layout script cells/$(1)/$(1).tcl wrote no $$@"; exit 1; }
 
-build/cdl/$(1).ok: cells/$(1)/$(1).cdl frame/check_cdl.tcl
+build/cdl/$(1).ok: cells/$(1)/$(1).cdl frame/check_cdl.tcl frame/frame.tcl
 	@mkdir -p build/cdl
 	@tclsh frame/check_cdl.tcl $(1) cells/$(1)/$(1).cdl && touch $$@
 
@@ -89,8 +90,12 @@ $(foreach cell,$(CELLS),$(eval $(call layout_rule,$(cell))))
 
 build/lef/%.lef: build/gds/%.gds ;
 
-build/lef/jms.lef: $(GDS) frame/merge_lef.tcl
+build/lef/jms.lef: $(GDS) frame/merge_lef.tcl frame/lef_read.tcl
 	@tclsh frame/merge_lef.tcl $@ $(CELL_LEF)
+
+# every cell of the library against its schematic, with two Via1 points per signal pin
+build/lef/jms.pins.ok: build/lef/jms.lef $(CDL) frame/check_pins.tcl frame/lef_read.tcl frame/check_cdl.tcl frame/frame.tcl
+	@tclsh frame/check_pins.tcl build/lef/jms.lef $(CDL) && touch $@
 
 # committed abstract, refreshed by hand after a layout change
 lef: build/lef/jms.lef

@@ -1,0 +1,5 @@
+* no *.PININFO line
+.SUBCKT probe_1 Y A VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+.ENDS

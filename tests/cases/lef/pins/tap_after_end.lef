@@ -1,0 +1,34 @@
+# jms_tap_1 alone, as in lef/jms.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO jms_tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN jms_tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 0.480 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END jms_tap_1
+
+END LIBRARY
+END jms_tap_1

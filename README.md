@@ -57,7 +57,23 @@ shares cells/mux2/mux2.tcl, which names its columns from left to right.
 
 The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
 the layout. `make` reads each one with frame/check_cdl.tcl and
-stops, naming the file and line, on anything it can't account for.
+stops, naming the file and line, on anything it can't account for. The ports
+must equal the `*.PININFO` line, every device name is used once, and every
+finger fits the frame's diffusion band at the frame's gate length. The nets
+must hang together as static CMOS: each signal port reaches a device, each
+internal net at least two device terminals, inputs reach gates only, bulks
+sit on their own rail, and a net that drives a gate or leaves as an output
+reaches both an NMOS and a PMOS channel.
+
+Magic writes the abstract of each cell to build/lef/NAME.lef, and
+frame/merge_lef.tcl merges these into build/lef/jms.lef. It takes exactly one
+complete MACRO from each file, named as the file. `make layout` then holds
+the merged library against the schematics with frame/check_pins.tcl, which
+you can also run by hand (`tclsh frame/check_pins.tcl LEF CDL...`). Every
+schematic must have its MACRO, on CoreSite, one row high and a whole number
+of sites wide, with a PIN of the schematic's direction for each port. VDD is
+USE POWER, VSS is USE GROUND, and each other pin is USE SIGNAL with two Via1
+access points or more.
 
 ## Sign-off
 
@@ -66,7 +82,9 @@ locked specification signoff/jms.limits.toml, a copy of the file in the
 shared lock, which you change only by asking for it. Open items stand in
 signoff/pending, one row each with its reason. Rows keyed `jms:` are checks
 of the run, and rows keyed `plan:` are cells, rows and faults of the plan that
-are not built yet.
+are not built yet. Rows keyed `miss:` are garbled inputs that a reader still
+lets through. Each has its case under tests/cases, and a test that expects the
+present result.
 
 The specification's ratios against the kit's cells come from the kit
 comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
