@@ -297,6 +297,15 @@ proc libread::check {group templates} {
         }
     }
 
+    # a template has an index for each variable
+    if {$kind in {lu_table_template power_lut_template}} {
+        foreach number {1 2 3} {
+            if {[dict exists $attributes variable_$number] != [dict exists $attributes index_$number]} {
+                error "$path:$line: $kind [lindex $arguments 0] has variable_$number and index_$number not both"
+            }
+        }
+    }
+
     # templates of the library
     if {$kind eq "library"} {
         foreach child $children {
@@ -323,10 +332,16 @@ proc libread::check {group templates} {
             lappend pins {*}[lindex $pin 1]
         }
         libread::related $group $pins [lindex $arguments 0]
+        libread::arcs $group [lindex $arguments 0]
         libread::conditions $group [lindex $arguments 0]
     }
 
     if {[dict exists $tables $kind] || [dict exists $attributes values]} {
+        foreach name [dict keys $attributes] {
+            if {$name ni {index_1 index_2 index_3 values}} {
+                error "$path:[lindex [dict get $lines $name] 0]: $name is no attribute of a $kind table"
+            }
+        }
         libread::table $group $templates
     }
     foreach child $children {
@@ -371,6 +386,37 @@ proc libread::conditions {group cell} {
             if {$name ni $inputs} {
                 error "$path:[libread::line $pin function]: function \"$function\" of pin [lindex $pin 1 0] names $name, which is no input of cell $cell"
             }
+        }
+    }
+}
+
+# arcs of every pin: each from another pin that is an input, and once each
+proc libread::arcs {group cell} {
+    variable path
+    set inputs {}
+    foreach pin [libread::children $group pin] {
+        if {[libread::attribute $pin direction] in {input inout}} {
+            lappend inputs {*}[lindex $pin 1]
+        }
+    }
+    foreach pin [libread::children $group pin] {
+        set name [lindex $pin 1 0]
+        set seen {}
+        foreach child [lindex $pin 3] {
+            lassign $child kind arguments attributes children line lines
+            if {$kind ni {timing internal_power} || ![dict exists $attributes related_pin]} {continue}
+            set related [dict get $attributes related_pin]
+            set at [lindex [dict get $lines related_pin] 0]
+            foreach from $related {
+                if {$from eq $name || $from ni $inputs} {
+                    error "$path:$at: $kind of pin $name in cell $cell is related to $from, which is no input"
+                }
+            }
+            set key [list $kind $related [libread::attribute $child timing_type] [libread::attribute $child when]]
+            if {[dict exists $seen $key]} {
+                error "$path:$at: second $kind group of pin $name from $related in cell $cell (first at line [dict get $seen $key])"
+            }
+            dict set seen $key $at
         }
     }
 }

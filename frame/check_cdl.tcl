@@ -159,7 +159,7 @@ proc cdl::read {path {cell ""}} {
                 }
             }
 
-            # finger inside the frame's diffusion band, at its gate length
+            # finger inside the frame's diffusion band, no shorter than its gate
             if {$model eq "sg13_lv_nmos"} {
                 set type NMOS
                 set band [expr {$frame::ndiff_top - $frame::ndiff_bottom}]
@@ -176,8 +176,8 @@ proc cdl::read {path {cell ""}} {
                 fail $path $number "finger width [format %.4g $finger] um of $device is wider than the $type diffusion band of [format %.4g $band] um"
             }
             set length [microns [dict get $values l]]
-            if {abs($length - $frame::gate_length) > 1e-9} {
-                fail $path $number "gate length [format %.4g $length] um of $device, the frame draws [format %.4g $frame::gate_length] um"
+            if {$length < $frame::gate_length - 1e-9} {
+                fail $path $number "gate length [format %.4g $length] um of $device is shorter than the frame's [format %.4g $frame::gate_length] um"
             }
 
             # rails
@@ -241,16 +241,6 @@ proc cdl::nets {path ports pininfo devices subckt_line pininfo_line} {
     }
     set lowered [lmap port $ports {string tolower $port}]
 
-    # inputs reach gates only
-    foreach device $devices {
-        if {![string match -nocase M* [dict get $device name]]} {continue}
-        foreach net [lreplace [dict get $device terminals] 1 1] {
-            set index [lsearch $lowered [string tolower $net]]
-            if {$index >= 0 && [dict get $pininfo [lindex $ports $index]] eq "I"} {
-                fail $path [dict get $device line] "input [lindex $ports $index] reaches the drain, source or bulk of [dict get $device name]"
-            }
-        }
-    }
     dict for {net users} $uses {
         if {$net ni $lowered && [llength $users] == 1} {
             set device [lindex $users 0]

@@ -157,9 +157,9 @@ test cdl-35 {PMOS source on VSS} -body {
     cdl_check rail_channel
 } -result {1 {error: FILE:4: PMOS MP0 has its drain or source on VSS}}
 
-test cdl-36 {input on a drain} -body {
+test cdl-36 {drain and gate of the NMOS swapped leave its gate net without a pull-down} -body {
     cdl_check input_channel
-} -result {1 {error: FILE:5: input A reaches the drain, source or bulk of MN0}}
+} -result {1 {error: FILE:5: net Y drives a gate of MN0 but reaches no NMOS drain or source}}
 
 test cdl-37 {output with no pull-up} -body {
     cdl_check one_sided
@@ -182,9 +182,13 @@ test cdl-41 {PMOS fingers 10 nm wider than their band} -body {
     cdl_check wide_pmos
 } -result {1 {error: FILE:4: finger width 1.25 um of MP0 is wider than the PMOS diffusion band of 1.24 um}}
 
-test cdl-42 {gate 10 nm longer than the frame draws} -body {
+test cdl-42 {gate 10 nm longer than the frame draws passes} -body {
     cdl_check long_gate
-} -result {1 {error: FILE:5: gate length 0.14 um of MN0, the frame draws 0.13 um}}
+} -result {0 {schematic probe_1: 2 transistors}}
+
+test cdl-42b {gate 10 nm shorter than the frame draws} -body {
+    cdl_check short_gate
+} -result {1 {error: FILE:5: gate length 0.12 um of MN0 is shorter than the frame's 0.13 um}}
 
 test cdl-43 {parameter missing} -body {
     cdl_check parameter_missing

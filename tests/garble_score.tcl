@@ -195,13 +195,15 @@ proc garble::leakage {path} {
     list [catch {analyse::leakage $path 2 1.2 probe} result] $result
 }
 
-# outcome of one mutant against the reference result
-proc garble::outcome {result reference path} {
+# outcome of one mutant against the reference result, each path read as FILE
+proc garble::outcome {result reference path source} {
     lassign $result code output
     if {$code} {
         return [expr {[string first $path $output] >= 0 ? "named" : "unnamed"}]
     }
-    if {$output eq [lindex $reference 1]} {return same}
+    if {[string map [list $path FILE] $output] eq [string map [list $source FILE] [lindex $reference 1]]} {
+        return same
+    }
     return wrong
 }
 
@@ -218,6 +220,7 @@ proc garble::main {arguments} {
             default {error "garble: unknown option $key"}
         }
     }
+    file delete -force $folder
     file mkdir $folder
     expr {srand($seed)}
     puts [format "%-14s %6s %8s %10s %6s %6s" reader tried named "not named" same wrong]
@@ -235,13 +238,18 @@ proc garble::main {arguments} {
         set misses {}
         foreach kind $kinds {
             for {set index 0} {$index < $count} {incr index} {
-                set path [file join $folder "$reader-$kind-$index[file extension $source]"]
+                set path [file join $folder $reader-$kind-$index [file tail $source]]
+                file mkdir [file dirname $path]
                 set channel [open $path w]
                 puts -nonewline $channel [garble::mutate $text $kind $names]
                 close $channel
-                set outcome [garble::outcome [{*}$run $path] $reference $path]
+                set outcome [garble::outcome [{*}$run $path] $reference $path $source]
                 incr tally($outcome)
-                if {$outcome in {wrong unnamed}} {lappend misses "$outcome [file tail $path]"} else {file delete $path}
+                if {$outcome in {wrong unnamed}} {
+                    lappend misses "$outcome $path"
+                } else {
+                    file delete -force [file dirname $path]
+                }
             }
         }
         puts [format "%-14s %6d %8d %10d %6d %6d" $reader [expr {$count * [llength $kinds]}] \

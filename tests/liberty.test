@@ -323,21 +323,25 @@ test specify-20 {the probe cell gives its path} -body {
     list {*}[libtest::specify probe tests/cases/liberty/probe.v] {*}[libtest::paths probe]
 } -result {0 {} {        (A => X) = (0.1569, 0.1678);}}
 
-test specify-21 {timing arc from the output} -body {
+test specify-21 {timing arc from the output, refused by the reader} -body {
     libtest::specify related_output tests/cases/liberty/probe.v
-} -result {1 {error: FILE:13: related_pin 'X' of cell probe_1 is no input of module probe_1 in FUNCTIONS}}
+} -result {1 {error: FILE:13: timing of pin X in cell probe_1 is related to X, which is no input}}
 
-test specify-22 {timing group on an input pin} -body {
+test specify-22 {timing group on an input pin from the output, refused by the reader} -body {
     libtest::specify timing_on_input tests/cases/liberty/probe.v
-} -result {1 {error: FILE:16: timing group on pin A of cell probe_1, which is no output of module probe_1 in FUNCTIONS}}
+} -result {1 {error: FILE:17: timing of pin A in cell probe_1 is related to X, which is no input}}
 
-test specify-23 {pin direction against the module's} -body {
+test specify-23 {input pin declared output, refused by the reader} -body {
     libtest::specify direction_wrong tests/cases/liberty/probe.v
-} -result {1 {error: FILE:23: pin A of cell probe_1 has direction 'output', FUNCTIONS:5 declares it input}}
+} -result {1 {error: FILE:13: timing of pin X in cell probe_1 is related to A, which is no input}}
 
-test specify-24 {two timing groups from one input} -body {
+test specify-23b {pin direction inout where the module declares input} -body {
+    libtest::specify direction_inout tests/cases/liberty/probe.v
+} -result {1 {error: FILE:23: pin A of cell probe_1 has direction 'inout', FUNCTIONS:5 declares it input}}
+
+test specify-24 {two timing groups from one input, refused by the reader} -body {
     libtest::specify arc_twice tests/cases/liberty/probe.v
-} -result {1 {error: FILE:21: second timing group from A to X in cell probe_1 (first at line 12)}}
+} -result {1 {error: FILE:22: second timing group of pin X from A in cell probe_1 (first at line 13)}}
 
 test specify-25 {timing group without cell_rise} -body {
     libtest::specify no_cell_rise tests/cases/liberty/probe.v
@@ -412,4 +416,20 @@ test liberty-57 {a delay 1e-7 ns below its neighbour on the lighter load fails} 
 
 test liberty-58 {template without index_1} -body {
     libtest::parse template_no_index probe_1
-} -result {FILE:3: lu_table_template group has no index_1}
+} -result {FILE:3: lu_table_template delay_2x2 has variable_1 and index_1 not both}
+
+test liberty-59 {timing group related to its own pin} -body {
+    libtest::parse related_output probe_1
+} -result {FILE:13: timing of pin X in cell probe_1 is related to X, which is no input}
+
+test liberty-60 {two timing groups from one input} -body {
+    libtest::parse arc_twice probe_1
+} -result {FILE:22: second timing group of pin X from A in cell probe_1 (first at line 13)}
+
+test liberty-61 {table with an attribute no table has} -body {
+    libtest::parse table_attribute probe_1
+} -result {FILE:15: index_x1 is no attribute of a cell_rise table}
+
+test liberty-62 {template with index_2 and no variable_2} -body {
+    libtest::parse template_no_variable probe_1
+} -result {FILE:3: lu_table_template delay_2x2 has variable_2 and index_2 not both}

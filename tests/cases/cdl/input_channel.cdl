@@ -1,4 +1,4 @@
-* input A on a drain
+* drain and gate of the NMOS swapped, putting input A on its drain
 .SUBCKT probe_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1

@@ -1,4 +1,4 @@
-* gate 10 nm longer than the frame draws
+* gate 10 nm longer than the frame draws, as a weak keeper may have
 .SUBCKT probe_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1

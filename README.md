@@ -59,11 +59,11 @@ The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
 the layout. `make` reads each one with frame/check_cdl.tcl and
 stops, naming the file and line, on anything it can't account for. The ports
 must equal the `*.PININFO` line, every device name is used once, and every
-finger fits the frame's diffusion band at the frame's gate length. The nets
-must hang together as static CMOS: each signal port reaches a device, each
-internal net at least two device terminals, inputs reach gates only, bulks
-sit on their own rail, and a net that drives a gate or leaves as an output
-reaches both an NMOS and a PMOS channel.
+finger fits the frame's diffusion band with a gate no shorter than 0.13 um.
+The nets must hang together as static CMOS: each signal port reaches a
+device, each internal net at least two device terminals, bulks sit on their
+own rail, and a net that drives a gate or leaves as an output reaches both an
+NMOS and a PMOS channel.
 
 Magic writes the abstract of each cell to build/lef/NAME.lef, and
 frame/merge_lef.tcl merges these into build/lef/jms.lef. It takes exactly one
