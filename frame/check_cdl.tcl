@@ -251,6 +251,7 @@ proc cdl::nets {path ports pininfo devices subckt_line pininfo_line} {
     # static CMOS: a net that drives a gate or the output is pulled both ways
     set channels [dict create]
     set gates [dict create]
+    set joined [dict create]
     foreach device $devices {
         if {![string match -nocase M* [dict get $device name]]} {
             foreach net [dict get $device terminals] {dict set channels [string tolower $net] X 1}
@@ -258,8 +259,13 @@ proc cdl::nets {path ports pininfo devices subckt_line pininfo_line} {
         }
         lassign [string tolower [dict get $device terminals]] drain gate source
         set type [expr {[dict get $device model] eq "sg13_lv_nmos" ? "NMOS" : "PMOS"}]
+        if {$drain eq $source} {
+            fail $path [dict get $device line] "drain and source of [dict get $device name] are both [cdl::spelling $device $drain]"
+        }
         dict set channels $drain $type 1
         dict set channels $source $type 1
+        dict lappend joined $drain $device
+        dict lappend joined $source $device
         if {![dict exists $gates $gate]} {dict set gates $gate $device}
     }
     set outputs [lmap port $ports {
@@ -277,6 +283,16 @@ proc cdl::nets {path ports pininfo devices subckt_line pininfo_line} {
                 }
                 fail $path $pininfo_line "output [lindex $ports [lsearch $lowered $net]] reaches no $type drain or source"
             }
+        }
+    }
+
+    # a net between NMOS and PMOS channels is a stage output, so it drives a
+    # gate or leaves the cell
+    dict for {net users} $joined {
+        if {$net in [string tolower $rails] || $net in $lowered || [dict exists $gates $net]} {continue}
+        if {[dict exists $channels $net NMOS] && [dict exists $channels $net PMOS]} {
+            set device [lindex $users end]
+            fail $path [dict get $device line] "net [cdl::spelling $device $net] joins NMOS and PMOS channels but drives no gate and is no port"
         }
     }
 

@@ -87,6 +87,18 @@ test cdl-18 {net renamed: c of MP2 made e} -body {
     cdl_check net_renamed jms_mux2_1
 } -result {1 {error: FILE:7: net c is used by one device terminal only (MP1)}}
 
+test cdl-19b {source of MP5 renamed to its drain X} -body {
+    cdl_check channel_shorted jms_mux2_1
+} -result {1 {error: FILE:15: drain and source of MP5 are both X}}
+
+test cdl-19c {source of MP3 renamed to the NMOS stack net a} -body {
+    cdl_check stack_joined jms_mux2_1
+} -result {1 {error: FILE:12: net a joins NMOS and PMOS channels but drives no gate and is no port}}
+
+test cdl-19d {miss: the source of MN3 renamed to the input A0 passes} -body {
+    cdl_check input_on_source jms_mux2_1
+} -result {0 {schematic jms_mux2_1: 12 transistors}}
+
 test cdl-19 {miss: n6 of MP4 renamed to the existing net X passes} -body {
     cdl_check net_renamed_to_existing jms_mux2_1
 } -result {0 {schematic jms_mux2_1: 12 transistors}}

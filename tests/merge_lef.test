@@ -84,6 +84,17 @@ test merge-15 {miss: pin VDD renamed VPWR in its PIN and END lines passes} -body
     merge_case pin_renamed
 } -result {0 {} 1}
 
+test merge-15b {miss: SHAPE ABUTMENT deleted from a rail pin passes the merge} -body {
+    merge_case shape_deleted
+} -result {0 {} 1}
+
+test merge-15c {check_pins refuses the merged library without SHAPE ABUTMENT} -body {
+    merge_case shape_deleted
+    set code [catch {exec tclsh frame/check_pins.tcl $merged cells/jms_tap_1/jms_tap_1.cdl 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [string map [list $merged MERGED] $output]
+} -result {1 {error: MERGED:14: PIN jms_tap_1/VDD has no SHAPE ABUTMENT}}
+
 test merge-16 {stray character in SYMMETRY} -body {
     merge_case stray_character
 } -result {1 {error: FILE:11: bad SYMMETRY line: SYMMETRY X Y: ;} 0}
