@@ -82,6 +82,10 @@ test pins-16 {miss: an OBS rectangle deleted passes} -body {
     pins_run obs_rect_deleted
 } -result {0 {pins: FILE: every cell (1) matches its schematic, and every signal pin (4) has two Via1 access points or more}}
 
+test pins-16b {miss: the LAYER line of the OBS Metal1 deleted passes} -body {
+    pins_run obs_layer_deleted
+} -result {0 {pins: FILE: every cell (1) matches its schematic, and every signal pin (4) has two Via1 access points or more}}
+
 test pins-17 {truncated inside the rectangle of A1} -body {
     pins_run truncated
 } -result {1 {error: FILE:37: bad RECT line: RECT 2.535 0.905 2.745 1.6}}

@@ -248,7 +248,7 @@ proc garble::main {arguments} {
                 if {$outcome in {wrong unnamed}} {
                     lappend misses "$outcome $path"
                 } else {
-                    if {$outcome ne "same"} {file delete -force [file dirname $path]}
+                    file delete -force [file dirname $path]
                 }
             }
         }

@@ -60,6 +60,10 @@ test merge-9 {miss: an OBS rectangle deleted passes} -body {
     merge_case obs_rect_deleted
 } -result {0 {} 1}
 
+test merge-9b {miss: the LAYER line of the OBS Metal1 deleted passes} -body {
+    merge_case obs_layer_deleted
+} -result {0 {} 1}
+
 test merge-10 {truncated inside the END line} -body {
     merge_case truncated
 } -result {1 {error: FILE:31: END jms_t does not close MACRO jms_tap_1} 0}

@@ -86,6 +86,38 @@ are not built yet. Rows keyed `miss:` are garbled inputs that a reader still
 lets through. Each has its case under tests/cases, and a test that expects the
 present result.
 
+Every reader of the project stops on input that it can't account for and names
+the file: the schematic and pin checks, the LEF merge, the Liberty reader
+behind characterise/specify.tcl and the tests, and the characteriser's readers
+of ngspice output (doc/characterisation.rst). `tclsh tests/garble_score.tcl`
+scores them after `make layout`. From a fixed seed (20261219) it draws 40
+mutants of each of eight kinds: a deleted line, a cut at a random byte, a
+doubled line, a number made a word, two tokens of a line swapped, a pin or net
+renamed, a stray character and an empty file. It is a score and gates nothing.
+A mutant that a reader lets through with a changed result becomes a case, and
+a `miss:` row while it still gets through. The run of 2026-12-20 on this
+commit's readers printed the following.
+
+| Reader | Tried | Stopped, file named | Stopped, file not named | Passed, same result | Passed, changed result |
+|---|---|---|---|---|---|
+| frame/check_cdl.tcl | 320 | 206 | 0 | 114 | 0 |
+| frame/check_pins.tcl | 320 | 254 | 0 | 66 | 0 |
+| frame/merge_lef.tcl | 320 | 257 | 0 | 41 | 22 |
+| libread::parse | 320 | 273 | 0 | 41 | 6 |
+| characterise/specify.tcl | 320 | 265 | 0 | 55 | 0 |
+| measure::read_data | 320 | 278 | 0 | 40 | 2 |
+| analyse::copy | 320 | 279 | 0 | 41 | 0 |
+| analyse::leakage | 320 | 161 | 0 | 159 | 0 |
+
+For a check, a pass with the same result says nothing about the change, so a
+mutant that passes check_cdl may still be wrong (a net renamed to another net
+of the cell). In the 22 merges an OBS rectangle or layer line is deleted or
+two values of a rectangle are swapped, or a rail rectangle is moved past the
+cell edge, which check_pins refuses later in `make layout`. The six Liberty
+files lose timing_type or current_unit or have power numbers swapped, and the
+two waveform files have two currents below 30 pA swapped. `miss:` rows name
+every one of these kinds.
+
 The specification's ratios against the kit's cells come from the kit
 comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
 sg13g2_mux2_1 and sg13g2_mux2_2, all four as extracted netlists, and its
