@@ -26,6 +26,16 @@ namespace eval libread {
     # tables that falls along index_2 has had numbers moved.
     variable rising {cell_rise cell_fall rise_transition fall_transition}
 
+    # groups that a characterised library holds, and its table variables
+    variable kinds {
+        library operating_conditions lu_table_template power_lut_template cell
+        leakage_power pin timing internal_power cell_rise cell_fall
+        rise_transition fall_transition rise_power fall_power
+    }
+    variable variables {
+        input_net_transition input_transition_time total_output_net_capacitance
+    }
+
     # attributes that every group of these kinds must carry
     variable required {
         lu_table_template {variable_1 index_1}
@@ -268,6 +278,8 @@ proc libread::check {group templates} {
     variable numeric
     variable tables
     variable required
+    variable kinds
+    variable variables
     lassign $group kind arguments attributes children line lines
 
     # numbers of simple attributes
@@ -297,11 +309,19 @@ proc libread::check {group templates} {
         }
     }
 
-    # a template has an index for each variable
+    # groups of the kinds a characterised library holds
+    if {$kind ni $kinds} {
+        error "$path:$line: $kind is no group of a characterised library"
+    }
+
+    # a template has an index for each variable, and variables by name
     if {$kind in {lu_table_template power_lut_template}} {
         foreach number {1 2 3} {
             if {[dict exists $attributes variable_$number] != [dict exists $attributes index_$number]} {
                 error "$path:$line: $kind [lindex $arguments 0] has variable_$number and index_$number not both"
+            }
+            if {[dict exists $attributes variable_$number] && [dict get $attributes variable_$number] ni $variables} {
+                error "$path:[lindex [dict get $lines variable_$number] 0]: variable_$number '[dict get $attributes variable_$number]' is no table variable"
             }
         }
     }
@@ -465,6 +485,12 @@ proc libread::table {group templates} {
             error "$path:$line: $kind uses $family $template, which the library does not define"
         }
         set source [lindex [dict get $templates $family $template] 2]
+    }
+    foreach name {index_1 index_2 index_3} {
+        if {[dict exists $attributes $name] && [dict exists $source $name]
+            && [libread::entries [lindex [dict get $attributes $name] 0]] ne [libread::entries [lindex [dict get $source $name] 0]]} {
+            error "$path:[lindex [dict get $lines $name] 0]: $name of $kind differs from that of its template $template"
+        }
     }
     set sizes {}
     foreach name {index_1 index_2 index_3} {

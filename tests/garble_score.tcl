@@ -1,8 +1,11 @@
 # Garbled input score of the project's readers
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set garble_invoked [expr {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]}]
 cd $root
 set env(PDK) ihp-sg13g2
+
+# Clear argv0 so that the readers sourced here don't run as scripts.
 set argv0 ""
 foreach part {measure decks analyse liberty_read specify} {
     source [file join characterise $part.tcl]
@@ -85,7 +88,7 @@ proc garble::mutate {text kind names} {
             set at [garble::pick [expr {[string length $text] + 1}]]
             set characters "x;.\}\{(1-e "
             set char [string index $characters [garble::pick [string length $characters]]]
-            return [string replace $text $at [expr {$at - 1}] $char]
+            return "[string range $text 0 [expr {$at - 1}]]$char[string range $text $at end]"
         }
         empty {
             return ""
@@ -133,7 +136,7 @@ proc garble::merge {path} {
     set channel [open $output]
     set text [read $channel]
     close $channel
-    list 0 $text
+    list 0 [regsub -all {[ \t]+} $text " "]
 }
 
 # a parsed group without its line numbers, each table with the indices it
@@ -155,6 +158,9 @@ proc garble::canonical {group templates} {
         }
         set attributes [dict create index_1 [dict get $attributes index_1] index_2 [dict get $attributes index_2] \
             {*}[dict remove $attributes index_1 index_2]]
+        dict for {name value} $attributes {
+            dict set attributes $name [lmap row $value {libread::entries $row}]
+        }
     }
     list $kind $arguments $attributes [lmap child $children {garble::canonical $child $templates}]
 }
@@ -258,7 +264,9 @@ proc garble::main {arguments} {
     }
 }
 
-if {[catch {garble::main $argv} message]} {
-    puts stderr "error: $message"
-    exit 1
+if {$garble_invoked} {
+    if {[catch {garble::main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }

@@ -113,11 +113,11 @@ test specify-8 {nan for a delay} -body {
 
 test liberty-9 {index_1 and index_2 swapped in a table of 2 by 3} -body {
     libtest::parse swapped_tokens
-} -result {FILE:77: cell_fall has 2 rows of values, index_1 has 3}
+} -result {FILE:76: index_1 of cell_fall differs from that of its template delay_jms_mux2_1}
 
 test specify-9 {index_1 and index_2 swapped in a table of 2 by 3} -body {
     libtest::specify swapped_tokens
-} -result {1 {error: FILE:77: cell_fall has 2 rows of values, index_1 has 3}}
+} -result {1 {error: FILE:76: index_1 of cell_fall differs from that of its template delay_jms_mux2_1}}
 
 test liberty-10 {two delays swapped inside a values row fall along the load} -body {
     libtest::parse swapped_numbers
@@ -226,13 +226,13 @@ test liberty-25 {one number too many in a row} -body {
     libtest::parse columns_long probe_1
 } -result {FILE:15: cell_rise values row has 3 numbers, index_2 has 2}
 
-test liberty-26 {a table's own index_2 stands before its template's} -body {
+test liberty-26 {a table's own index_2 that differs from its template's} -body {
     libtest::parse own_index probe_1
-} -result ok
+} -result {FILE:15: index_2 of cell_rise differs from that of its template delay_2x2}
 
-test liberty-27 {rows one short of the table's own index_2} -body {
+test liberty-27 {a table's own index_2 that differs from its template's, rows as the template} -body {
     libtest::parse own_index_short probe_1
-} -result {FILE:16: cell_rise values row has 2 numbers, index_2 has 3}
+} -result {FILE:15: index_2 of cell_rise differs from that of its template delay_2x2}
 
 test liberty-28 {template not defined} -body {
     libtest::parse template_missing probe_1
@@ -433,3 +433,11 @@ test liberty-61 {table with an attribute no table has} -body {
 test liberty-62 {template with index_2 and no variable_2} -body {
     libtest::parse template_no_variable probe_1
 } -result {FILE:3: lu_table_template delay_2x2 has variable_2 and index_2 not both}
+
+test liberty-63 {group of a kind no characterised library holds} -body {
+    libtest::parse group_kind probe_1
+} -result {FILE:14: cell_risex is no group of a characterised library}
+
+test liberty-64 {template variable with a stray character} -body {
+    libtest::parse variable_name probe_1
+} -result {FILE:4: variable_1 'input_net_t1ransition' is no table variable}

@@ -90,6 +90,13 @@ test ngspice-data_swapped_small_currents {miss: waveform data with two small cur
     lindex [measure::column $data i(VIN_0) probe] 0
 } -result -2.53999470e-11
 
+# A stray digit among the last places of a value moves it by less than the
+# tolerance and gets through.  The input voltage on line 89 moves by 4 nV.
+test ngspice-data_stray_digit_small {miss: waveform data with a stray digit in the last places is read} -body {
+    set data [measure::read_data $cases/data_stray_digit_small.txt $probe_vectors probe]
+    lindex [measure::column $data v(in_0) probe] 87
+} -result 1.596312838e-01
+
 # a mean just inside and just past the tolerance of 1e-6 of the mean magnitude
 proc ngspice_stated_mean {stated} {
     set channel [open $::cases/data_good.txt]

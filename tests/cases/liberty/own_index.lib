@@ -1,4 +1,4 @@
-/* Probe cell for the reader's limits, cell_rise with its own index_2 of three loads, valid */
+/* Probe cell whose cell_rise has its own index_2 of three loads, unlike its template's two */
 library (probe) {
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;

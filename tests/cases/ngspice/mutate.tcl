@@ -43,6 +43,7 @@ write_case data_renamed_column.txt [edit $data 1 {v(y_0) v(y_1)}]
 write_case data_column_twice.txt [edit $data 1 {v(in_0) v(y_0)}]
 write_case data_stray_character.txt [edit $data 60 {1.33152672e-05 1.33152672e-0x5}]
 write_case data_stray_digit.txt [edit $data 89 {3.07104025e-01 3.07104025e-011}]
+write_case data_stray_digit_small.txt [edit $data 89 {1.59631288e-01 1.596312838e-01}]
 write_case data_empty.txt {} ""
 
 # leakage output, one mutation of each kind

@@ -69,7 +69,7 @@ Magic writes the abstract of each cell to build/lef/NAME.lef, and
 frame/merge_lef.tcl merges these into build/lef/jms.lef. It takes exactly one
 complete MACRO from each file, named as the file. `make layout` then holds
 the merged library against the schematics with frame/check_pins.tcl, which
-you can also run by hand (`tclsh frame/check_pins.tcl LEF CDL...`). Every
+you can also run on its own (`tclsh frame/check_pins.tcl LEF CDL...`). Every
 schematic must have its MACRO, on CoreSite, one row high and a whole number
 of sites wide, with a PIN of the schematic's direction for each port. VDD is
 USE POWER, VSS is USE GROUND, and each other pin is USE SIGNAL with two Via1
@@ -100,22 +100,24 @@ commit's readers printed the following.
 
 | Reader | Tried | Stopped, file named | Stopped, file not named | Passed, same result | Passed, changed result |
 |---|---|---|---|---|---|
-| frame/check_cdl.tcl | 320 | 206 | 0 | 114 | 0 |
-| frame/check_pins.tcl | 320 | 254 | 0 | 66 | 0 |
-| frame/merge_lef.tcl | 320 | 257 | 0 | 41 | 22 |
-| libread::parse | 320 | 273 | 0 | 41 | 6 |
-| characterise/specify.tcl | 320 | 265 | 0 | 55 | 0 |
-| measure::read_data | 320 | 278 | 0 | 40 | 2 |
-| analyse::copy | 320 | 279 | 0 | 41 | 0 |
-| analyse::leakage | 320 | 161 | 0 | 159 | 0 |
+| frame/check_cdl.tcl | 320 | 227 | 0 | 93 | 0 |
+| frame/check_pins.tcl | 320 | 285 | 0 | 35 | 0 |
+| frame/merge_lef.tcl | 320 | 290 | 0 | 5 | 25 |
+| libread::parse | 320 | 310 | 0 | 4 | 6 |
+| characterise/specify.tcl | 320 | 299 | 0 | 21 | 0 |
+| measure::read_data | 320 | 314 | 0 | 1 | 5 |
+| analyse::copy | 320 | 317 | 0 | 3 | 0 |
+| analyse::leakage | 320 | 169 | 0 | 151 | 0 |
 
 For a check, a pass with the same result says nothing about the change, so a
 mutant that passes check_cdl may still be wrong (a net renamed to another net
-of the cell). In the 22 merges an OBS rectangle or layer line is deleted or
-two values of a rectangle are swapped, or a rail rectangle is moved past the
-cell edge, which check_pins refuses later in `make layout`. The six Liberty
-files lose timing_type or current_unit or have power numbers swapped, and the
-two waveform files have two currents below 30 pA swapped. `miss:` rows name
+of the cell). In the 25 merges an OBS rectangle or layer line is deleted or a
+value of a rectangle is swapped or changed, or a rail rectangle is moved past
+the cell edge, which check_pins refuses later in `make layout`. The six
+Liberty files lose timing_type or current_unit or have power numbers swapped.
+The five waveform files have two currents below 30 pA swapped or a stray digit
+among the last places of a value, which leaves every figure of analyse::copy
+unchanged to six digits. `miss:` rows name
 every one of these kinds.
 
 The specification's ratios against the kit's cells come from the kit
