@@ -117,8 +117,7 @@ the cell edge, which check_pins refuses later in `make layout`. The six
 Liberty files lose timing_type or current_unit or have power numbers swapped.
 The five waveform files have two currents below 30 pA swapped or a stray digit
 among the last places of a value, which leaves every figure of analyse::copy
-unchanged to six digits. `miss:` rows name
-every one of these kinds.
+unchanged to six digits. `miss:` rows name every one of these kinds.
 
 The specification's ratios against the kit's cells come from the kit
 comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
