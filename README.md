@@ -69,7 +69,7 @@ Magic writes the abstract of each cell to build/lef/NAME.lef, and
 frame/merge_lef.tcl merges these into build/lef/jms.lef. It takes exactly one
 complete MACRO from each file, named as the file. `make layout` then holds
 the merged library against the schematics with frame/check_pins.tcl, which
-you can also run on its own (`tclsh frame/check_pins.tcl LEF CDL...`). Every
+you can also run by hand (`tclsh frame/check_pins.tcl LEF CDL...`). Every
 schematic must have its MACRO, on CoreSite, one row high and a whole number
 of sites wide, with a PIN of the schematic's direction for each port. VDD is
 USE POWER, VSS is USE GROUND, and each other pin is USE SIGNAL with two Via1
