@@ -108,7 +108,11 @@ proc analyse::leakage {path count vdd label} {
             set ended 1
             break
         }
-        if {[regexp {^leakage_sum\s*=\s*(\S+)$} $line -> stated]} {
+        if {[regexp {^leakage_sum\s*=\s*(\S+)$} $line -> sum_text]} {
+            if {$stated ne ""} {
+                error "$label: line $number of $path gives the sum of the currents again"
+            }
+            set stated $sum_text
             if {![measure::finite $stated]} {
                 error "$label: line $number of $path holds the sum '$stated', no finite number"
             }

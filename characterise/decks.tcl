@@ -162,14 +162,15 @@ proc decks::leakage {job} {
     dict with job {}
     set instances {}
     set prints {}
+    set currents {}
     set index 0
     foreach values $states {
         set nodes [decks::nodes $ports "" "" $values $index]
         lappend instances "VDD_$index vdd_$index 0 $vdd" "XDUT_$index [join $nodes { }] $cell"
         lappend prints "print i(VDD_$index)"
+        lappend currents "i(VDD_$index)"
         incr index
     }
-    set currents [lmap print $prints {lindex $print 1}]
     lappend prints "let leakage_sum = [join $currents +]" "print leakage_sum" "echo jms-leakage-end"
     decks::fill leakage.sp [dict create \
         TITLE $title MODEL $model TEMP $temp OPTIONS [decks::options] NETLIST $netlist \

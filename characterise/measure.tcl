@@ -8,7 +8,8 @@ namespace eval measure {
 
 # true for a finite decimal number, as ngspice writes them
 proc measure::finite {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+        && abs(double($value)) <= 1.7976931348623157e308}
 }
 
 # read an ngspice wrdata file written by a deck of decks::transient: the

@@ -57,6 +57,7 @@ foreach {name expected} {
     data_column_twice {probe: FILE names a column twice: time v(y_0) i(VIN_0) v(y_0) i(VDD_0)}
     data_stray_character {probe: line 60 of FILE holds '1.33152672e-0x5', no finite number}
     data_stray_digit {probe: column v(y_0) of FILE has mean 6.15133321e-01, its trailer states 6.17735898e-01}
+    data_overflow {probe: line 60 of FILE holds '1.33152672e+999', no finite number}
     data_empty {probe: FILE is empty}
 } {
     test ngspice-$name "waveform data: [string map {_ { }} [string range $name 5 end]] is refused" -body {
@@ -76,6 +77,7 @@ foreach {name expected} {
     leakage_stray_character {probe: supply current '-2.54000e-1x1' of state 0 in FILE is no finite number}
     leakage_stray_digit {probe: supply currents in FILE add up to -4.118340e-11, ngspice printed -6.65833e-11}
     leakage_sign {probe: supply current 2.54000e-11 of state 0 in FILE does not flow from the supply}
+    leakage_sum_twice {probe: line 15 of FILE gives the sum of the currents again}
     leakage_empty {probe: FILE has no end marker, so the run did not finish}
 } {
     test ngspice-$name "leakage output: [string map {_ { }} [string range $name 8 end]] is refused" -body {

@@ -44,6 +44,7 @@ write_case data_column_twice.txt [edit $data 1 {v(in_0) v(y_0)}]
 write_case data_stray_character.txt [edit $data 60 {1.33152672e-05 1.33152672e-0x5}]
 write_case data_stray_digit.txt [edit $data 89 {3.07104025e-01 3.07104025e-011}]
 write_case data_stray_digit_small.txt [edit $data 89 {1.59631288e-01 1.596312838e-01}]
+write_case data_overflow.txt [edit $data 60 {1.33152672e-05 1.33152672e+999}]
 write_case data_empty.txt {} ""
 
 # leakage output, one mutation of each kind
@@ -58,4 +59,6 @@ write_case leakage_renamed.txt [edit $leakage $line {vdd_0 vdd_2}]
 write_case leakage_stray_character.txt [edit $leakage $line {e-11 e-1x1}]
 write_case leakage_stray_digit.txt [edit $leakage $line {e-11 e-111}]
 write_case leakage_sign.txt [edit $leakage $line {-2.54000e-11 2.54000e-11}]
+set sum [expr {[lsearch -glob $leakage "leakage_sum*"] + 1}]
+write_case leakage_sum_twice.txt [linsert $leakage $sum [lindex $leakage $sum-1]]
 write_case leakage_empty.txt {} ""
