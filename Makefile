@@ -6,7 +6,7 @@ MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 SIGNOFF ?= signoff
 
-CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1
+CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1 jms_csmux_2
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
@@ -68,7 +68,7 @@ cells: $(GDS)
 
 # layout: one Magic run per cell writes GDS, the cell LEF and a .mag
 define layout_rule
-build/gds/$(1).gds: cells/$(1)/$(1).tcl frame/frame.tcl frame/run.tcl $$(wildcard cells/*/mux2.tcl)
+build/gds/$(1).gds: cells/$(1)/$(1).tcl frame/frame.tcl frame/run.tcl $$(wildcard cells/*/mux2.tcl cells/*/csmux.tcl)
 	@test -f "$$(MAGICRC)" || { echo "error: Magic rcfile $$(MAGICRC) not found (check PDK_ROOT)"; exit 1; }
 	@mkdir -p build/gds build/log
 	@echo "layout $(1)"
