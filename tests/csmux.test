@@ -1,0 +1,109 @@
+# Clocked-inverter mux generator
+
+source frame/frame.tcl
+source cells/csmux/csmux.tcl
+
+# metal of one net beside a rectangle of another, 1.00 to 1.16 um high
+proc csmux_beside {gap} {
+    set x0 [expr {1.0 + $gap}]
+    list [list 0.5 1.0 1.0 1.16 B] [list $x0 1.0 [expr {$x0 + 0.5}] 1.16 B]
+}
+
+test csmux-fingers-1 {three fingers a branch, the most the row routes} -body {
+    csmux::check_fingers 3
+} -result {}
+
+test csmux-fingers-2 {four fingers a branch are refused} -body {
+    csmux::check_fingers 4
+} -returnCodes error -result {csmux: 4 fingers a branch, the row routes 1 to 3}
+
+test csmux-fingers-3 {no finger is refused} -body {
+    csmux::check_fingers 0
+} -returnCodes error -result {csmux: 0 fingers a branch, the row routes 1 to 3}
+
+test csmux-fingers-4 {a missing finger count is refused} -body {
+    csmux::check_fingers ""
+} -returnCodes error -result {csmux: finger count "" is no whole number}
+
+test csmux-fingers-5 {a finger count with a stray character is refused} -body {
+    csmux::check_fingers 2x
+} -returnCodes error -result {csmux: finger count "2x" is no whole number}
+
+test csmux-sites-1 {sites at one, two and three fingers a branch} -body {
+    lmap fingers {1 2 3} {csmux::sites $fingers}
+} -result {8 13 20}
+
+test csmux-fit-1 {two fingers fit 13 sites} -body {
+    format %.2f [dict get [csmux::plan 2 13] width]
+} -result {6.24}
+
+test csmux-fit-2 {two fingers do not fit 12 sites} -body {
+    csmux::plan 2 12
+} -returnCodes error -result {csmux: 2 fingers a branch need 13 sites, not 12}
+
+test csmux-fit-3 {columns at three fingers, with a break between the halves} -body {
+    lmap item [csmux::sequence 3] {lindex $item 0}
+} -result {edge select pad data rail data pad select xn select pad data rail break rail data pad select xn select pad data rail data pad select edge}
+
+test csmux-clear-1 {another net exactly the metal1 spacing away} -body {
+    lassign [csmux_beside 0.18] shape other
+    csmux::clear B [list [lrange $shape 0 3]] [list [list 0 1.0 0.5 1.16 B] [lreplace $other 4 4 C]] 4.0
+} -result 1
+
+test csmux-clear-2 {another net 5 nm nearer than the spacing} -body {
+    lassign [csmux_beside 0.175] shape other
+    csmux::clear B [list [lrange $shape 0 3]] [list [list 0 1.0 0.5 1.16 B] [lreplace $other 4 4 C]] 4.0
+} -result 0
+
+test csmux-clear-3 {a shape that touches no metal of its net} -body {
+    csmux::clear B {{0.5 1.0 1.0 1.16}} {{2.0 1.0 2.5 1.16 B}} 4.0
+} -result 0
+
+test csmux-clear-4 {a shape that touches another net} -body {
+    csmux::clear B {{0.5 1.0 1.0 1.16}} {{0 1.0 0.5 1.16 B} {1.0 1.0 1.5 1.16 C}} 4.0
+} -result 0
+
+test csmux-clear-5 {a shape in the side margin} -body {
+    csmux::clear B {{0.085 1.0 0.5 1.16}} {{0.4 1.0 1.0 1.16 B}} 4.0
+} -result 0
+
+test csmux-clear-6 {a garbled shape fails} -body {
+    csmux::clear B {{0.5 1.0 1,0 1.16}} {{0 1.0 0.5 1.16 B}} 4.0
+} -returnCodes error -result {csmux: bad shape "0.5 1.0 1,0 1.16"}
+
+test csmux-clear-7 {a shape with a coordinate missing fails} -body {
+    csmux::clear B {{0.5 1.0 1.0}} {{0 1.0 0.5 1.16 B}} 4.0
+} -returnCodes error -result {csmux: bad shape "0.5 1.0 1.0"}
+
+test csmux-bridge-1 {the nearer of two lanes, below listed first} -body {
+    csmux::bridge B {1.0 1.5 1.7 1.8} {{1.0 0.9 2.0 1.06 B} {1.0 2.0 2.0 2.16 B}}
+} -result {{1.0 1.8 1.7 2.0}}
+
+test csmux-bridge-2 {the nearer of two lanes, above listed first} -body {
+    csmux::bridge B {1.0 1.5 1.7 1.8} {{1.0 2.0 2.0 2.16 B} {1.0 0.9 2.0 1.06 B}}
+} -result {{1.0 1.8 1.7 2.0}}
+
+test csmux-bridge-3 {a lane too little under the pin for a metal1 width} -body {
+    csmux::bridge B {1.0 1.5 1.7 1.8} {{1.55 2.0 2.0 2.16 B}}
+} -result none
+
+test csmux-pin-1 {pins of jms_csmux_2} -body {
+    set plan [csmux::plan 2 13]
+    set metal [concat [dict get $plan rails] [dict get $plan metal]]
+    set found {}
+    foreach net {XN S A0 A1 S_N} {
+        lassign [csmux::place_pin $net [dict get $csmux::pin_options $net] \
+                     [dict get $plan anchors $net] $metal 6.24] points pin extra
+        foreach shape [list $pin {*}$extra] {lappend metal [list {*}$shape $net]}
+        lappend found $net [lmap point $points {lmap value $point {format %.2f $value}}]
+    }
+    set found
+} -result {XN {{6.00 2.31} {6.00 2.73}} S {{0.72 1.05} {1.20 1.05}} A0 {{0.72 2.31} {1.20 2.31}} A1 {{1.68 1.89} {2.16 1.89}} S_N {{5.52 1.47} {5.52 1.89}}}
+
+test csmux-pin-2 {no clear place for a pin fails} -body {
+    csmux::place_pin B {{h 2}} 1.0 {{0.0 0.0 4.0 3.78 C}} 4.0
+} -returnCodes error -result {csmux: no clear place for pin B}
+
+test csmux-pin-3 {a garbled pin shape fails} -body {
+    csmux::place_pin B {{d 2}} 1.0 {{0 1.0 0.5 1.16 B}} 4.0
+} -returnCodes error -result {csmux: pin shape "d 2" is neither h ROW nor v ROW ROW}
