@@ -54,7 +54,7 @@ test pins-9 {missing LEF fails} -body {
 test pins-10 {every cell of the committed library against its schematic} -body {
     set code [catch {exec tclsh frame/check_pins.tcl lef/jms.lef {*}[lsort [glob cells/*/*.cdl]] 2>@1} output]
     list $code $output
-} -result {0 {pins: lef/jms.lef: every cell (3) matches its schematic, and every signal pin (8) has two Via1 access points or more}}
+} -result {0 {pins: lef/jms.lef: every cell (4) matches its schematic, and every signal pin (13) has two Via1 access points or more}}
 
 test pins-11 {the one-cell copy of the library passes} -body {
     pins_run mux2_1
