@@ -14,13 +14,14 @@ the router places them like any standard cell.
 | jms_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 9 | drawn |
 | jms_mux2_2 | as jms_mux2_1, two output fingers | A0 A1 S X | 10 | drawn |
 | jms_tap_1 | well and substrate tie | none | 1 | drawn |
+| jms_csmux_2 | XN = !(S ? A1 : A0), S_N the inverse of S | A0 A1 S S_N XN | 13 | drawn, not characterised |
 
 The cells still to come, and every other open item, are listed in
 signoff/pending.
 
 Every cell draws the kit's implant bands (pSD from y = -0.18 to 0.18 um and
 from 1.76 to 3.60 um, 0.07 um past each side edge), so its pSD merges with
-that of any neighbour, the kit's fillers included. The mux2 pair keeps its
+that of any neighbour, the kit's fillers included. The logic cells keep their
 transistors within the frame's diffusion limits (NMOS y = 0.48 to 1.44 um,
 PMOS 2.06 to 3.30 um) and draws Metal1 only. Each signal pin offers at least
 two Via1 access points on the routing grid (vertical tracks every 0.48 um
@@ -54,6 +55,15 @@ the project root through frame/run.tcl. The scripts use the procedures and the
 numbers of frame/frame.tcl (rails, NWell, implant bands, tracks, pins and
 contacts), which hold every number of the slice frame once. The mux2 pair
 shares cells/mux2/mux2.tcl, which names its columns from left to right.
+
+jms_csmux_2 comes from cells/csmux/csmux.tcl, which draws one to three
+fingers a branch (8, 13 and 20 sites) and refuses other counts. It places
+its columns by the kit's spacings and puts each pin on the first clear track
+pair. Each data column carries A0 in one row and A1 in the other, so its
+poly splits in the gap, where all poly contacts share one row. S and S_N run
+over the NMOS row, A1 and A0 under the PMOS row, and XN along both rails and
+up both side edges. At three fingers the strips break at the centre, where
+A0 rises in poly past the A1 lane.
 
 The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
 the layout. `make` reads each one with frame/check_cdl.tcl and
