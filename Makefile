@@ -19,7 +19,7 @@ export PDK_ROOT PDK
 CHARACTERISED := jms_mux2_1 jms_mux2_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
-KIT_COMPARED := sg13g2_mux2_1 sg13g2_mux2_2
+KIT_COMPARED := sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_buf_8 sg13g2_einvn_4 sg13g2_inv_4
 KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 LIBS := $(CORNERS:%=build/lib/jms_%.lib)

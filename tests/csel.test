@@ -1,0 +1,237 @@
+# Carry-select column bench
+
+set cases tests/cases/csel
+set folder [file join [tcltest::temporaryDirectory] csel]
+file delete -force $folder
+file mkdir $folder
+
+# run the figures script on one log; returns exit code and output, the log named FILE
+proc csel_figures {path} {
+    set code [catch {exec tclsh benches/csel/csel.tcl $path 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [string map [list $path FILE] $output]
+}
+
+# the good log with some values replaced or lines dropped; returns its path
+proc csel_log {name changes {drop {}}} {
+    global cases folder
+    set channel [open $cases/good.log]
+    set text [read $channel]
+    close $channel
+    foreach {name_in value} $changes {
+        if {[regsub -line "^($name_in\\s*=\\s*)\\S+" $text "\\1$value" text] != 1} {
+            error "good.log has no line for $name_in"
+        }
+    }
+    foreach pattern $drop {
+        if {[regsub -line -all "^$pattern.*\n" $text "" text] < 1} {
+            error "good.log has no line $pattern"
+        }
+    }
+    set path [file join $folder $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Figures of a whole log
+test csel-1 {good log gives both rates and their ratio} -body {
+    csel_figures $cases/good.log
+} -result {0 {toggle_ghz = 2.50178
+kit_toggle_ghz = 2.30081
+kit_ratio = 1.0873}}
+
+test csel-2 {ratio with the kit the faster} -body {
+    csel_figures [csel_log kit_faster {library_pass_ghz 2.2 library_fail_ghz 2.21}]
+} -result {0 {toggle_ghz = 2.2
+kit_toggle_ghz = 2.30081
+kit_ratio = 0.9562}}
+
+# Bracket width
+test csel-3 {bracket just inside 1%} -body {
+    lindex [csel_figures [csel_log inside {library_pass_ghz 2.5 library_fail_ghz 2.5249}]] 0
+} -result 0
+
+test csel-4 {library bracket just past 1%} -body {
+    csel_figures [csel_log past {library_pass_ghz 2.5 library_fail_ghz 2.5251}]
+} -result {1 {FILE: the library bracket 2.5 to 2.5251 GHz is wider than 1.0%}}
+
+test csel-5 {kit bracket just past 1%} -body {
+    csel_figures [csel_log kit_past {kit_pass_ghz 2.3 kit_fail_ghz 2.3231}]
+} -result {1 {FILE: the kit bracket 2.3 to 2.3231 GHz is wider than 1.0%}}
+
+test csel-6 {undecided search fails} -body {
+    csel_figures [csel_log undecided {kit_decided 0}]
+} -result {1 {FILE: the kit search is undecided (bracket 2.30081 to 2.3107 GHz after 7 transients)}}
+
+test csel-7 {bracket with no miss fails} -body {
+    csel_figures [csel_log no_miss {library_fail_ghz 0}]
+} -result {1 {FILE: the library search has no bracket (2.50178 to 0 GHz)}}
+
+test csel-8 {pass above the miss fails} -body {
+    csel_figures [csel_log reversed {library_pass_ghz 2.52 library_fail_ghz 2.51}]
+} -result {1 {FILE: the library search has no bracket (2.52 to 2.51 GHz)}}
+
+# Run counts
+test csel-9 {nine transients pass} -body {
+    lindex [csel_figures [csel_log nine {transients 9}]] 0
+} -result 0
+
+test csel-10 {ten transients fail} -body {
+    csel_figures [csel_log ten {transients 10}]
+} -result {1 {FILE: 10 transients, where the search may take 2 to 9}}
+
+test csel-11 {a search counting more transients than the run fails} -body {
+    csel_figures [csel_log overcount {library_runs 8}]
+} -result {1 {FILE: the library search counts 8 transients of 7}}
+
+# Missing and garbled input
+test csel-12 {missing log} -body {
+    csel_figures $folder/none.log
+} -result {1 {FILE: cannot read the ngspice log}}
+
+test csel-13 {log without its closing line} -body {
+    csel_figures [csel_log cut {} {{csel search complete}}]
+} -result {1 {FILE: the ngspice log ends without the line 'csel search complete'}}
+
+test csel-14 {log without a figure} -body {
+    csel_figures [csel_log no_kit_pass {} {kit_pass_ghz}]
+} -result {1 {FILE: no value for kit_pass_ghz}}
+
+test csel-15 {figure that is no number} -body {
+    csel_figures [csel_log garbled {kit_fail_ghz nan}]
+} -result {1 {FILE: value for kit_fail_ghz is not a number: 'nan'}}
+
+test csel-16 {figure printed twice} -body {
+    set path [csel_log twice {}]
+    set channel [open $path a]
+    puts $channel "library_pass_ghz = 2.6"
+    close $channel
+    csel_figures $path
+} -result {1 {FILE: library_pass_ghz is printed twice}}
+
+test csel-17 {empty value} -body {
+    set path [csel_log empty {}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -line {^(transients = )\S+$} $text {\1} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    csel_figures $path
+} -result {1 {FILE: value for transients is not a number: ''}}
+
+# Generated deck
+test csel-18 {the committed deck is the generator's output} -body {
+    set channel [open benches/csel/csel.sp]
+    set committed [read $channel]
+    close $channel
+    set built [exec tclsh benches/csel/deck.tcl]
+    expr {"$built\n" eq $committed}
+} -result 1
+
+test csel-19 {the generator stops without its search script} -body {
+    set copy [file join $folder generator]
+    file delete -force $copy
+    file mkdir $copy
+    file copy benches/csel/deck.tcl $copy
+    list [catch {exec tclsh [file join $copy deck.tcl] 2>@1} output] \
+        [string map [list $copy DIR] [lindex [split $output \n] 0]]
+} -result {1 {deck: cannot read DIR/search.ngs}}
+
+# Search against a hand calculation
+
+# highest and lowest output of an RC low-pass in the periodic steady state of
+# a square wave with straight ramps, from the exact response to each straight
+# piece of the input
+proc rc_piece {start level slope tau time} {
+    expr {$level + $slope * ($time - $tau) + ($start - $level + $slope * $tau) * exp(-$time / $tau)}
+}
+
+proc rc_highest {rate tau ramp vdd} {
+    set period [expr {1.0 / $rate}]
+    set slope [expr {$vdd / $ramp}]
+    set plateau [expr {$period / 2 - $ramp}]
+    set v 0.0
+    for {set count 0} {$count < 200} {incr count} {
+        set start $v
+        set v [rc_piece $v 0 $slope $tau $ramp]
+        set v [rc_piece $v $vdd 0 $tau $plateau]
+        set top $v
+        set highest $v
+        for {set step 1} {$step <= 200} {incr step} {
+            set highest [expr {max($highest, [rc_piece $top $vdd -$slope $tau [expr {$ramp * $step / 200.0}]])}]
+        }
+        set v [rc_piece $v $vdd -$slope $tau $ramp]
+        set v [rc_piece $v 0 0 $tau $plateau]
+        if {abs($v - $start) < 1e-12} break
+    }
+    return $highest
+}
+
+# highest rate at which the output reaches 90% of the supply, by bisection
+proc rc_rate {tau ramp vdd} {
+    set low [expr {0.1 / $tau}]
+    set high [expr {1.0 / $tau}]
+    for {set count 0} {$count < 40} {incr count} {
+        set rate [expr {sqrt($low * $high)}]
+        if {[rc_highest $rate $tau $ramp $vdd] >= 0.9 * $vdd} {set low $rate} else {set high $rate}
+    }
+    return $low
+}
+
+test csel-20 {hand calculation meets the closed form without ramps} -body {
+    set rate [rc_rate 100e-12 1e-15 1.2]
+    set closed [expr {1 / (4 * 100e-12 * 0.5 * log(9.0))}]
+    expr {abs($rate / $closed - 1) < 1e-4}
+} -result 1
+
+test csel-21 {search on first-order columns brackets the hand calculation} -body {
+    set run [file join $folder toy]
+    file delete -force $run
+    file mkdir $run
+    set channel [open benches/csel/csel.sp]
+    set bench [read $channel]
+    close $channel
+    set channel [open benches/csel/search.ngs]
+    set search [read $channel]
+    close $channel
+    set channel [open $cases/toy_columns.sp]
+    set toy [read $channel]
+    close $channel
+
+    # the bench's parameters, the toy columns and the bench's search
+    set params {}
+    set inside 0
+    foreach line [split $bench \n] {
+        if {[string match .subckt* $line]} {set inside 1}
+        if {!$inside && [regexp {^\.(param|csparam) } $line]} {lappend params $line}
+        if {[string match .ends* $line]} {set inside 0}
+    }
+    set deck [join [list "* csel search on first-order columns" ".param vdd=1.2" {*}$params $toy $search ".end"] \n]
+    set channel [open [file join $run deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    exec sh -c "cd '$run' && ngspice -b deck.sp > run.log 2>&1"
+    lassign [csel_figures [file join $run run.log]] code output
+    if {$code != 0} {error $output}
+    regexp -line {^toggle_ghz = (\S+)$} $output -> library
+    regexp -line {^kit_toggle_ghz = (\S+)$} $output -> kit
+    set channel [open [file join $run run.log]]
+    set log [read $channel]
+    close $channel
+    regexp -line {^library_fail_ghz = (\S+)$} $log -> library_fail
+    regexp -line {^kit_fail_ghz = (\S+)$} $log -> kit_fail
+
+    set library_hand [expr {[rc_rate 100e-12 20e-12 1.2] / 1e9}]
+    set kit_hand [expr {[rc_rate 150e-12 20e-12 1.2] / 1e9}]
+    puts [format "toy columns: library %.4f to %.4f GHz (hand %.4f), kit %.4f to %.4f GHz (hand %.4f)" \
+        $library $library_fail $library_hand $kit $kit_fail $kit_hand]
+    list [expr {$library <= $library_hand * 1.002 && $library_fail >= $library_hand * 0.998}] \
+        [expr {$kit <= $kit_hand * 1.002 && $kit_fail >= $kit_hand * 0.998}]
+} -result {1 1}
