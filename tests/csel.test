@@ -15,17 +15,17 @@ proc csel_figures {path} {
 # the good log with some values replaced or lines dropped; returns its path
 proc csel_log {name changes {drop {}}} {
     global cases folder
-    set channel [open $cases/good.log]
+    set channel [open $cases/good.out]
     set text [read $channel]
     close $channel
     foreach {name_in value} $changes {
         if {[regsub -line "^($name_in\\s*=\\s*)\\S+" $text "\\1$value" text] != 1} {
-            error "good.log has no line for $name_in"
+            error "good.out has no line for $name_in"
         }
     }
     foreach pattern $drop {
         if {[regsub -line -all "^$pattern.*\n" $text "" text] < 1} {
-            error "good.log has no line $pattern"
+            error "good.out has no line $pattern"
         }
     }
     set path [file join $folder $name.log]
@@ -37,7 +37,7 @@ proc csel_log {name changes {drop {}}} {
 
 # Figures of a whole log
 test csel-1 {good log gives both rates and their ratio} -body {
-    csel_figures $cases/good.log
+    csel_figures $cases/good.out
 } -result {0 {toggle_ghz = 2.50178
 kit_toggle_ghz = 2.30081
 kit_ratio = 1.0873}}
