@@ -71,10 +71,11 @@ proc analyse::copy {data group edges load_pf vdd leakage label} {
     return $results
 }
 
-# input charge of a group's copy over each edge, as capacitance
-proc analyse::charge {data group edges vdd label} {
+# input charge of a group's copy over each edge, as capacitance, from the
+# source of the driven pin or of its partner (VINB)
+proc analyse::charge {data group edges vdd label {source VIN}} {
     set times [measure::column $data time $label]
-    set current [measure::column $data "i(VIN_$group)" $label]
+    set current [measure::column $data "i(${source}_$group)" $label]
     set results {}
     foreach edge $edges {
         lassign $edge slew direction start end

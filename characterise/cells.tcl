@@ -1,6 +1,7 @@
 # Characterised cells
 
-# function in Liberty syntax; max_capacitance in pF
+# function in Liberty syntax; max_capacitance in pF; pairs lists lead and
+# partner inputs that always differ and switch together
 set cells {
     jms_mux2_1 {
         inputs {A0 A1 S}
@@ -13,5 +14,12 @@ set cells {
         outputs {X}
         function {X {(!S*A0)+(S*A1)}}
         max_capacitance 0.6
+    }
+    jms_csmux_2 {
+        inputs {A0 A1 S S_N}
+        outputs {XN}
+        function {XN {!((S_N*A0)+(S*A1))}}
+        pairs {S S_N}
+        max_capacitance 0.3
     }
 }

@@ -35,6 +35,7 @@ proc char::options {arguments} {
     }
     foreach cell [dict get $options cells] {
         if {![dict exists $::cells $cell]} {error "characterise: unknown cell $cell"}
+        char::pairs $cell
     }
     foreach corner [dict get $options corners] {
         if {![dict exists $::corners $corner]} {error "characterise: unknown corner $corner"}
@@ -69,18 +70,58 @@ proc char::loads {cell} {
     return $loads
 }
 
-# every arc of a cell: pin, output, sense and sensitive states
+# Pairs of a cell as lead and partner pins, both inputs, each pin in one
+# pair at most.  The two pins of a pair always differ: the partner moves
+# opposite to its lead on the same ramp.
+proc char::pairs {cell} {
+    set info [dict get $::cells $cell]
+    if {![dict exists $info pairs]} {return {}}
+    set pairs [dict get $info pairs]
+    if {[catch {llength $pairs} count] || $count % 2 != 0} {
+        error "characterise: $cell: pairs '$pairs' must list a lead and a partner pin for each pair"
+    }
+    set inputs [dict get $info inputs]
+    set seen {}
+    foreach {lead partner} $pairs {
+        if {$lead eq $partner} {
+            error "characterise: $cell: pair $lead $partner names one pin twice"
+        }
+        foreach pin [list $lead $partner] {
+            if {$pin ni $inputs} {
+                error "characterise: $cell: pair $lead $partner names $pin, which is no input"
+            }
+            if {$pin in $seen} {
+                error "characterise: $cell: $pin is in two pairs"
+            }
+            lappend seen $pin
+        }
+    }
+    return $pairs
+}
+
+# every arc of a cell: pin, its partner, output, sense and sensitive states;
+# a partner pin has no arc of its own here, it takes its lead's
 proc char::arcs {cell} {
     set info [dict get $::cells $cell]
+    set pairs [char::pairs $cell]
+    set partners [lmap {lead partner} $pairs {set partner}]
     set arcs {}
     foreach {output function} [dict get $info function] {
         foreach pin [dict get $info inputs] {
-            set states [logic::states $function [dict get $info inputs] $pin]
+            if {$pin in $partners} {continue}
+            set partner [logic::partner $pairs $pin]
+            set states [logic::states $function [dict get $info inputs] $pin $pairs]
             if {[llength $states] == 0} {continue}
-            lappend arcs [dict create pin $pin output $output states $states sense [logic::sense $states]]
+            lappend arcs [dict create pin $pin partner $partner output $output states $states \
+                sense [logic::sense $states]]
         }
     }
     return $arcs
+}
+
+# partner pin of an arc's pin, or ""
+proc char::partner {arc} {
+    expr {[dict exists $arc partner] ? [dict get $arc partner] : ""}
 }
 
 # label used in every message
@@ -98,9 +139,9 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
     set folder [file join [dict get $::options work] $corner $cell "[dict get $arc pin]_$kind"]
     set job [dict create title "$cell [dict get $arc pin] to [dict get $arc output], $kind, $corner" \
         model [dict get $setting model] temp [dict get $setting temp] vdd [dict get $setting vdd] \
-        netlist $netlist cell $cell ports $ports pin [dict get $arc pin] output [dict get $arc output] \
-        groups [lmap state $states {lindex $state 0}] slews [lmap slew $slews {expr {$slew * 1e-9}}] \
-        settles $settles loads $loads steps $steps]
+        netlist $netlist cell $cell ports $ports pin [dict get $arc pin] partner [char::partner $arc] \
+        output [dict get $arc output] groups [lmap state $states {lindex $state 0}] \
+        slews [lmap slew $slews {expr {$slew * 1e-9}}] settles $settles loads $loads steps $steps]
     lassign [decks::transient $job] deck edges vectors
     dict set job deck $deck
     dict set job edges $edges
@@ -166,7 +207,7 @@ proc char::results {job} {
         set listed $char::leakage([dict get $job cell],[dict get $job corner])
         set powers {}
         foreach {direction value} {rise 1 fall 0} {
-            set values [dict merge $side [dict create $pin $value]]
+            set values [dict merge $side [logic::moved $pin [dict get $job partner] $value]]
             set when [logic::when [concat {*}[lmap input [dict get $::cells [dict get $job cell] inputs] {
                 list $input [dict get $values $input]}]]]
             if {![dict exists $listed $when]} {
@@ -182,7 +223,12 @@ proc char::results {job} {
         }
         set charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] $vdd \
             "[dict get $job label], [logic::state_name [lindex $state 0]]"]
-        lappend found [dict create copies $copies charges $charges]
+        set result [dict create copies $copies charges $charges]
+        if {[dict get $job partner] ne ""} {
+            dict set result partner_charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] \
+                $vdd "[dict get $job label], [logic::state_name [lindex $state 0]]" VINB]
+        }
+        lappend found $result
         incr group
     }
     return $found
@@ -233,7 +279,7 @@ proc char::main {arguments} {
             set label "$cell leakage $corner"
             set job [dict create title "$cell leakage, $corner" model [dict get $setting model] \
                 temp [dict get $setting temp] vdd [dict get $setting vdd] netlist $netlist cell $cell \
-                ports [decks::ports $netlist $cell $label] states [logic::assignments $inputs]]
+                ports [decks::ports $netlist $cell $label] states [logic::assignments $inputs [char::pairs $cell]]]
             dict set job deck [decks::leakage $job]
             dict set job folder [file join [dict get $options work] $corner $cell leakage]
             dict set job label $label
@@ -358,23 +404,24 @@ proc char::main {arguments} {
         }
         set key "$cell $corner"
         set listed [expr {[dict exists $figures $key arcs] ? [dict get $figures $key arcs] : {}}]
-        dict set figures $key arcs [linsert $listed end $entry]
+        lappend listed $entry
 
         # input capacitance from the lightest copy at the fastest slew
-        set charges [dict get [lindex $groups 0] charges]
-        set fastest [lindex $::slews 0]
-        set values {}
-        foreach direction {rise fall} {
-            foreach charge $charges {
-                if {abs([dict get $charge slew] - $fastest * 1e-9) < 1e-15 && [dict get $charge input] eq $direction} {
-                    lappend values [expr {[dict get $charge capacitance] * 1e12}]
-                }
-            }
+        set partner [char::partner $arc]
+        dict set figures $key capacitance [dict get $arc pin] \
+            [char::capacitance $groups charges {rise fall} [dict get $job label] [expr {$partner ne ""}]]
+
+        # The partner's arc is the same edge as the lead's, so it takes the
+        # same tables with the opposite sense.  Its own source gives its
+        # capacitance, and it rises on the lead's fall.
+        if {$partner ne ""} {
+            dict set entry pin $partner
+            dict set entry sense [logic::opposite [dict get $entry sense]]
+            lappend listed $entry
+            dict set figures $key capacitance $partner \
+                [char::capacitance $groups partner_charges {fall rise} "[dict get $job label], $partner" 1]
         }
-        if {[llength $values] != 2} {
-            error "[dict get $job label]: input charge missing"
-        }
-        dict set figures "$cell $corner" capacitance [dict get $arc pin] $values
+        dict set figures $key arcs $listed
     }
 
     # one Liberty file per corner
@@ -411,6 +458,35 @@ proc char::main {arguments} {
         puts [format "characterise: %-28s %7.1f s of ngspice" $key [dict get $spent $key]]
     }
     puts [format "characterise: %.1f s in all" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Rise and fall capacitance (pF) of a pin at the fastest slew, from the
+# charges under key of the first kept state, or the largest of every kept
+# state.  Edges names the driven pin's edges that are the pin's rise and fall.
+# A paired pin takes the largest, because in each state one pin of the pair
+# gates a branch whose inner node floats and draws little channel charge.
+proc char::capacitance {groups key edges label {largest 0}} {
+    set fastest [lindex $::slews 0]
+    set result {}
+    foreach group [expr {$largest ? $groups : [lrange $groups 0 0]}] {
+        set values {}
+        foreach direction $edges {
+            foreach charge [dict get $group $key] {
+                if {abs([dict get $charge slew] - $fastest * 1e-9) < 1e-15 && [dict get $charge input] eq $direction} {
+                    lappend values [expr {[dict get $charge capacitance] * 1e12}]
+                }
+            }
+        }
+        if {[llength $values] != 2} {
+            error "$label: input charge missing"
+        }
+        if {$result eq ""} {
+            set result $values
+        } else {
+            set result [lmap value $values kept $result {expr {max($value, $kept)}}]
+        }
+    }
+    return $result
 }
 
 # the result of one output edge at one slew among a copy's edges

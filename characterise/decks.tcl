@@ -45,15 +45,19 @@ proc decks::ramp {slew} {
 
 # input waveform: for each slew a rise, then a fall, each followed by its
 # window of ramp plus settle.  The PWL times are written in the deck
-# parameter settle, so one deck can rerun them for another load.
-proc decks::waveform {slews vdd} {
+# parameter settle, so one deck can rerun them for another load.  The
+# inverted waveform, for a partner pin, falls where the other rises.
+proc decks::waveform {slews vdd {inverted 0}} {
     variable first_edge
-    set points [list 0 0]
+    set low 0
+    set high $vdd
+    if {$inverted} {lassign [list $vdd 0] low high}
+    set points [list 0 $low]
     set fixed $first_edge
     set count 0
     foreach slew $slews {
         set ramp [decks::ramp $slew]
-        foreach {from to} [list 0 $vdd $vdd 0] {
+        foreach {from to} [list $low $high $high $low] {
             lappend points "{[format %.6e $fixed]+$count*settle}" $from \
                 "{[format %.6e [expr {$fixed + $ramp}]]+$count*settle}" $to
             set fixed [expr {$fixed + $ramp}]
@@ -79,13 +83,15 @@ proc decks::edges {slews settle} {
     return $edges
 }
 
-# nodes of one copy: the driven pin, its output, its own supply, the other
-# inputs tied high or low, and any other port left open
-proc decks::nodes {ports pin output values tag} {
+# nodes of one copy: the driven pin and its partner, its output, its own
+# supply, the other inputs tied high or low, and any other port left open
+proc decks::nodes {ports pin output values tag {partner ""}} {
     set nodes {}
     foreach port $ports {
         if {$port eq $pin} {
             lappend nodes in_$tag
+        } elseif {$partner ne "" && $port eq $partner} {
+            lappend nodes inb_$tag
         } elseif {$port eq $output} {
             lappend nodes y_$tag
         } elseif {$port eq "VDD"} {
@@ -101,11 +107,15 @@ proc decks::nodes {ports pin output values tag} {
     return $nodes
 }
 
-# one copy of the cell for a side state, with its own supply and input
-proc decks::copy {cell ports pin side output group pwl vdd} {
-    set nodes [decks::nodes $ports $pin $output $side $group]
-    return [list "VDD_$group vdd_$group 0 $vdd" "VIN_$group in_$group 0 $pwl" \
-        "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]
+# one copy of the cell for a side state, with its own supply and input,
+# and the partner's inverted input where the driven pin has a partner
+proc decks::copy {cell ports pin side output group pwl vdd {partner ""} {inverted ""}} {
+    set nodes [decks::nodes $ports $pin $output $side $group $partner]
+    set sources [list "VDD_$group vdd_$group 0 $vdd" "VIN_$group in_$group 0 $pwl"]
+    if {$partner ne ""} {
+        lappend sources "VINB_$group inb_$group 0 $inverted"
+    }
+    return [list $sources [list "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]]
 }
 
 # ngspice options shared by every deck.  A tight truncation error (trtol,
@@ -121,17 +131,20 @@ proc decks::options {} {
 # mean of every vector as ngspice computed them, then an end marker, so a
 # cut or damaged file can't pass for a finished one.
 proc decks::transient {job} {
+    set partner ""
     dict with job {}
     set pwl [decks::waveform $slews $vdd]
+    set inverted [expr {$partner eq "" ? "" : [decks::waveform $slews $vdd 1]}]
     set sources {}
     set instances {}
     set vectors {}
     set group 0
     foreach state $groups {
-        set lines [decks::copy $cell $ports $pin $state $output $group $pwl $vdd]
-        lappend sources {*}[lrange $lines 0 1]
-        lappend instances {*}[lrange $lines 2 3]
+        lassign [decks::copy $cell $ports $pin $state $output $group $pwl $vdd $partner $inverted] copy_sources copy_instances
+        lappend sources {*}$copy_sources
+        lappend instances {*}$copy_instances
         lappend vectors "v(in_$group)" "i(VIN_$group)" "v(y_$group)" "i(VDD_$group)"
+        if {$partner ne ""} {lappend vectors "i(VINB_$group)"}
         incr group
     }
     set runs {}

@@ -37,32 +37,74 @@ proc logic::evaluate {function pins values} {
     expr "($tcl) ? 1 : 0"
 }
 
-# every assignment of the given pins, as dicts
-proc logic::assignments {pins} {
+# every assignment of the given pins, as dicts in the order of pins; pairs
+# lists lead and partner pins, and a partner whose lead is among the pins
+# takes the opposite value
+proc logic::assignments {pins {pairs {}}} {
+    set follows [dict create]
+    foreach {lead partner} $pairs {
+        if {$lead in $pins && $partner in $pins} {dict set follows $partner $lead}
+    }
     set result [list [dict create]]
     foreach pin $pins {
+        if {[dict exists $follows $pin]} {continue}
         set next {}
         foreach partial $result {
             lappend next [dict merge $partial [dict create $pin 0]] [dict merge $partial [dict create $pin 1]]
         }
         set result $next
     }
-    return $result
+    if {[dict size $follows] == 0} {return $result}
+
+    # partners follow their leads, and every dict keeps the order of pins
+    lmap partial $result {
+        set values [dict create]
+        foreach pin $pins {
+            if {[dict exists $follows $pin]} {
+                dict set values $pin [expr {1 - [dict get $partial [dict get $follows $pin]]}]
+            } else {
+                dict set values $pin [dict get $partial $pin]
+            }
+        }
+        set values
+    }
+}
+
+# the other pin of the pair that holds pin, or "" when it is in none
+proc logic::partner {pairs pin} {
+    foreach {lead partner} $pairs {
+        if {$pin eq $lead} {return $partner}
+        if {$pin eq $partner} {return $lead}
+    }
+    return ""
 }
 
 # sensitive side states of input pin towards output function:
-# a list of {side sense}, sense positive when the output follows the pin
-proc logic::states {function pins pin} {
-    set others [lsearch -all -inline -not -exact $pins $pin]
+# a list of {side sense}, sense positive when the output follows the pin.
+# The partner of a paired pin moves the opposite way with it, so it is no
+# side pin.
+proc logic::states {function pins pin {pairs {}}} {
+    set partner [logic::partner $pairs $pin]
+    set others [lmap other $pins {
+        if {$other eq $pin || $other eq $partner} continue
+        set other
+    }]
     set states {}
-    foreach side [logic::assignments $others] {
-        set low [logic::evaluate $function $pins [dict merge $side [dict create $pin 0]]]
-        set high [logic::evaluate $function $pins [dict merge $side [dict create $pin 1]]]
+    foreach side [logic::assignments $others $pairs] {
+        set low [logic::evaluate $function $pins [dict merge $side [logic::moved $pin $partner 0]]]
+        set high [logic::evaluate $function $pins [dict merge $side [logic::moved $pin $partner 1]]]
         if {$low != $high} {
             lappend states [list $side [expr {$high > $low ? "positive" : "negative"}]]
         }
     }
     return $states
+}
+
+# values of a driven pin and its partner, if any, for a value of the pin
+proc logic::moved {pin partner value} {
+    set values [dict create $pin $value]
+    if {$partner ne ""} {dict set values $partner [expr {1 - $value}]}
+    return $values
 }
 
 # Liberty timing_sense from a list of states
@@ -72,6 +114,16 @@ proc logic::sense {states} {
         positive {return positive_unate}
         negative {return negative_unate}
         default {return non_unate}
+    }
+}
+
+# timing_sense of a partner pin, which moves opposite to its lead
+proc logic::opposite {sense} {
+    switch -- $sense {
+        positive_unate {return negative_unate}
+        negative_unate {return positive_unate}
+        non_unate {return non_unate}
+        default {error "timing sense '$sense' not known"}
     }
 }
 

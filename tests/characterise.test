@@ -183,4 +183,172 @@ test char-liberty-1 {table of the wrong size} -body {
     liberty::table cell_rise delay_probe {1 2} {1 2 3} {{1 2 3}} 0
 } -returnCodes error -result {liberty: cell_rise table has 1 rows, expected 2}
 
+# legal pairs: a probe cell whose pairs are set case by case
+proc pair_probe {pairs} {
+    dict set ::cells probe_pair [dict create inputs {A0 A1 S S_N} outputs {XN} \
+        function {XN {!((S_N*A0)+(S*A1))}} pairs $pairs max_capacitance 0.3]
+}
+
+test char-pair-1 {a pair naming the output stops with the cell named} -body {
+    pair_probe {S XN}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: pair S XN names XN, which is no input}
+
+test char-pair-2 {a pair naming no pin of the cell stops with the cell named} -body {
+    pair_probe {B S_N}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: pair B S_N names B, which is no input}
+
+test char-pair-3 {a pin in two pairs stops with the cell named} -body {
+    pair_probe {S S_N A0 S}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: S is in two pairs}
+
+test char-pair-4 {a partner in two pairs stops with the cell named} -body {
+    pair_probe {S S_N A0 S_N}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: S_N is in two pairs}
+
+test char-pair-5 {a pin paired with itself stops with the cell named} -body {
+    pair_probe {S S}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: pair S S names one pin twice}
+
+test char-pair-6 {a pair without its partner stops with the cell named} -body {
+    pair_probe {S S_N A0}
+    char::arcs probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: pairs 'S S_N A0' must list a lead and a partner pin for each pair}
+
+test char-pair-7 {the characteriser stops on a bad pair before it writes a deck} -body {
+    pair_probe {S XN}
+    set work [file join $folder pair_work]
+    list [catch {char::main [list -cells probe_pair -corners typ_1p20V_25C -work $work \
+        -out [file join $folder pair_out]]} message] $message [file exists $work]
+} -cleanup {dict unset ::cells probe_pair} \
+    -result {1 {characterise: probe_pair: pair S XN names XN, which is no input} 0}
+
+test char-pair-8 {csmux arcs: the select arc drives S_N as its partner, S_N has no arc of its own} -body {
+    lmap arc [char::arcs jms_csmux_2] {
+        list [dict get $arc pin] [dict get $arc partner] [dict get $arc sense] [llength [dict get $arc states]]
+    }
+} -result {{A0 {} negative_unate 2} {A1 {} negative_unate 2} {S S_N non_unate 2}}
+
+test char-pair-9 {no side state of any csmux arc holds S and S_N equal} -body {
+    set found {}
+    foreach arc [char::arcs jms_csmux_2] {
+        foreach state [dict get $arc states] {
+            set side [lindex $state 0]
+            if {[dict exists $side S] != [dict exists $side S_N]} {
+                lappend found "[dict get $arc pin]: [logic::state_name $side] holds one pin of the pair"
+            } elseif {[dict exists $side S] && [dict get $side S] == [dict get $side S_N]} {
+                lappend found "[dict get $arc pin]: [logic::state_name $side]"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test char-pair-10 {side states of the data arcs put the select where it passes the pin} -body {
+    lmap arc [lrange [char::arcs jms_csmux_2] 0 1] {
+        lmap state [dict get $arc states] {logic::state_name [lindex $state 0]}
+    }
+} -result {{A1=0_S=0_S_N=1 A1=1_S=0_S_N=1} {A0=0_S=1_S_N=0 A0=1_S=1_S_N=0}}
+
+test char-pair-11 {leakage states: eight, none with S equal to S_N} -body {
+    set states [logic::assignments {A0 A1 S S_N} [char::pairs jms_csmux_2]]
+    list [llength $states] [llength [lsearch -all -inline -regexp [lmap state $states {logic::when $state}] {(^|&)S&S_N|!S&!S_N}]] \
+        [logic::when [lindex $states 0]] [logic::when [lindex $states end]]
+} -result {8 0 !A0&!A1&!S&S_N A0&A1&S&!S_N}
+
+test char-pair-12 {a partner named before its lead still follows it} -body {
+    lmap state [logic::assignments {S_N A0 S} {S S_N}] {logic::when $state}
+} -result {S_N&!A0&!S !S_N&!A0&S S_N&A0&!S !S_N&A0&S}
+
+test char-pair-13 {a cell without pairs keeps every assignment} -body {
+    llength [logic::assignments {A0 A1 S}]
+} -result 8
+
+test char-pair-14 {partner sense is the opposite of the lead's} -body {
+    lmap sense {positive_unate negative_unate non_unate} {logic::opposite $sense}
+} -result {negative_unate positive_unate non_unate}
+
+test char-pair-15 {an unknown sense has no opposite} -body {
+    logic::opposite unate
+} -returnCodes error -result {timing sense 'unate' not known}
+
+# the partner's waveform: low where the lead's is high, on the same times
+test char-pair-16 {the inverted waveform mirrors the lead's about half the supply} -body {
+    set lead [regexp -all -inline {\S+} [string range [decks::waveform {0.0186 0.174} 1.2] 4 end-1]]
+    set partner [regexp -all -inline {\S+} [string range [decks::waveform {0.0186 0.174} 1.2 1] 4 end-1]]
+    set wrong {}
+    foreach {time value} $lead {other_time other} $partner {
+        if {$time ne $other_time || abs($value + $other - 1.2) > 1e-12} {lappend wrong "$time $value $other_time $other"}
+    }
+    list [llength $lead] [lindex $partner 1] $wrong
+} -result {18 1.2 {}}
+
+test char-pair-17 {the select deck drives S_N from its own inverted source} -body {
+    set arc [lindex [char::arcs jms_csmux_2] 2]
+    set ports {XN A0 A1 S S_N VDD VSS}
+    set job [dict create title probe model mos_tt temp 25 vdd 1.2 netlist probe.spice cell jms_csmux_2 \
+        ports $ports pin S partner S_N output XN groups [lmap state [dict get $arc states] {lindex $state 0}] \
+        slews {1.86e-11} settles {1e-9} loads {0.001} steps {1e-10}]
+    lassign [decks::transient $job] deck edges vectors
+    set lines [split $deck "\n"]
+    list [lsearch -all -inline -glob $lines XDUT_*] [llength [lsearch -all -glob $lines "VINB_* inb_* 0 PWL(0 1.2 *"]] $vectors
+} -result {{{XDUT_0 y_0 0 hi in_0 inb_0 vdd_0 0 jms_csmux_2} {XDUT_1 y_1 hi 0 in_1 inb_1 vdd_1 0 jms_csmux_2}} 2 {v(in_0) i(VIN_0) v(y_0) i(VDD_0) i(VINB_0) v(in_1) i(VIN_1) v(y_1) i(VDD_1) i(VINB_1)}}
+
+test char-pair-18 {a deck of an unpaired pin has no partner source} -body {
+    set job [dict create title probe model mos_tt temp 25 vdd 1.2 netlist probe.spice cell jms_mux2_1 \
+        ports {X A0 A1 S VDD VSS} pin A0 partner "" output X groups {{A1 0 S 0}} \
+        slews {1.86e-11} settles {1e-9} loads {0.001} steps {1e-10}]
+    lassign [decks::transient $job] deck edges vectors
+    list [regexp {VINB|inb_} $deck] $vectors
+} -result {0 {v(in_0) i(VIN_0) v(y_0) i(VDD_0)}}
+
+# capacitance of a pin: the first kept state, or the largest of all for a
+# paired pin; a partner rises on its lead's fall
+proc charges {rise fall} {
+    list [dict create slew 1.86e-11 input rise capacitance [expr {$rise * 1e-15}]] \
+        [dict create slew 1.86e-11 input fall capacitance [expr {$fall * 1e-15}]] \
+        [dict create slew 9.66e-11 input rise capacitance 9e-15]
+}
+proc rounded {values} {lmap value $values {format %.4g $value}}
+
+test char-capacitance-1 {paired pin: the larger state second} -body {
+    rounded [char::capacitance [list [dict create charges [charges 2 3]] [dict create charges [charges 8 9]]] \
+        charges {rise fall} probe 1]
+} -result {0.008 0.009}
+
+test char-capacitance-2 {paired pin: the larger state first} -body {
+    rounded [char::capacitance [list [dict create charges [charges 8 9]] [dict create charges [charges 2 3]]] \
+        charges {rise fall} probe 1]
+} -result {0.008 0.009}
+
+test char-capacitance-3 {paired pin: rise and fall each take their own largest} -body {
+    rounded [char::capacitance [list [dict create charges [charges 8 3]] [dict create charges [charges 2 9]]] \
+        charges {rise fall} probe 1]
+} -result {0.008 0.009}
+
+test char-capacitance-4 {unpaired pin: the first kept state, however small} -body {
+    rounded [char::capacitance [list [dict create charges [charges 2 3]] [dict create charges [charges 8 9]]] \
+        charges {rise fall} probe]
+} -result {0.002 0.003}
+
+test char-capacitance-5 {a partner's rise is its lead's fall} -body {
+    rounded [char::capacitance [list [dict create partner_charges [charges 2 3]]] \
+        partner_charges {fall rise} probe 1]
+} -result {0.003 0.002}
+
+test char-capacitance-6 {a state without its fastest edges fails} -body {
+    char::capacitance [list [dict create charges [charges 2 3]] [dict create charges [lrange [charges 8 9] 1 end]]] \
+        charges {rise fall} probe 1
+} -returnCodes error -result {probe: input charge missing}
+
 file delete -force $folder
