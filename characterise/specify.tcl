@@ -146,6 +146,18 @@ proc specify::block {cell_group module liberty functions} {
             lappend lines "        ($related => $output) = ([join $delays {, }]);"
         }
     }
+
+    # Every input of a timed cell needs a path, because a simulator passes a
+    # change on an input without one to the outputs at once.  A paired
+    # select that has arcs from one of its pins only would do that.
+    if {[llength $lines] > 0} {
+        foreach port [dict get $module ports] {
+            if {[lindex [dict get $directions $port] 0] ne "input"} {continue}
+            if {[lsearch -glob $lines "        ($port => *"] < 0} {
+                error "$liberty: cell $cell has no timing arc from $port, an input of module $cell at $functions:[lindex [dict get $directions $port] 1]"
+            }
+        }
+    }
     return $lines
 }
 

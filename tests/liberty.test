@@ -21,8 +21,10 @@ proc libtest::parse {name {cells ""}} {
     return ok
 }
 
-# run specify.tcl on one case; exit code and message, paths as FILE and FUNCTIONS
-proc libtest::specify {name {functions verilog/jms_functions.v}} {
+# run specify.tcl on one case; exit code and message, paths as FILE and
+# FUNCTIONS.  The cut Liberty holds the mux2 pair only, so its cases take the
+# models of those two cells.
+proc libtest::specify {name {functions tests/cases/liberty/mux2.v}} {
     variable cases
     variable folder
     set path $cases/$name.lib
@@ -378,6 +380,25 @@ test specify-32 {missing functions file} -body {
 test specify-33 {missing Liberty} -body {
     libtest::specify absent tests/cases/liberty/probe.v
 } -result {1 {error: FILE: cannot read Liberty}}
+
+# a select pair: both pins need a path, or the simulator passes one at once
+test specify-34 {a pair with arcs from both pins gives two paths} -body {
+    list {*}[libtest::specify pair tests/cases/liberty/pair.v] {*}[libtest::paths pair]
+} -result {0 {} {        (S => XN) = (0.1569, 0.1678);} {        (S_N => XN) = (0.1569, 0.1678);}}
+
+test specify-35 {a pair with arcs from S only is refused, naming S_N} -body {
+    libtest::specify pair_one_arc tests/cases/liberty/pair.v
+} -result {1 {error: FILE: cell probe_pair has no timing arc from S_N, an input of module probe_pair at FUNCTIONS:5}}
+
+test specify-36 {the committed typical Liberty gives jms_csmux_2 a path from each pin of its pair} -body {
+    set output [file join $libtest::folder committed.v]
+    exec tclsh characterise/specify.tcl verilog/jms_functions.v lib/jms_typ_1p20V_25C.lib $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    regexp {module jms_csmux_2 .*?endmodule} $text module
+    lmap line [lsearch -all -inline -regexp [split $module "\n"] {=>}] {lindex [regexp -inline {\((\w+) => (\w+)\)} $line] 1}
+} -result {A0 A1 S S_N}
 
 file delete -force $libtest::folder
 
