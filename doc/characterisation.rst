@@ -26,8 +26,14 @@ Tables
 
 Every table has seven input transitions, the kit's own index from 18.6 ps to
 2.507 ns, and seven loads, the kit's shape from 1 fF up to the cell's
-max_capacitance (0.3 pF for jms_mux2_1, 0.6 pF for jms_mux2_2). The input is
-a straight ramp. Delays are taken at 50% and transitions between 20% and 80%
+max_capacitance. Each cell takes the max_capacitance of the kit cell that it
+is compared with: 0.3 pF for jms_mux2_1 and jms_csmux_2 (sg13g2_mux2_1), and
+0.6 pF for jms_mux2_2 (sg13g2_mux2_2). Each output branch of jms_csmux_2 is
+two fingers of a two-high stack, which drives about as strongly as the single
+output inverter of jms_mux2_1. At 0.3 pF its slowest output transition is
+1.89 ns (slow corner), within the input transition index, while the slope of
+its table would take it well past 2.507 ns at 0.6 pF. The input is a straight
+ramp. Delays are taken at 50% and transitions between 20% and 80%
 of the supply, as in the kit's Liberty.
 
 The arcs of a cell follow from its function. For each input pin every state
@@ -40,7 +46,8 @@ point then takes the slowest kept state. Liberty carries one timing group per
 related pin with no ``when``, so its delay must be that of the slowest state.
 On the mux2 pair both data arcs keep both states, because the other data input
 slows the fall at light loads, and the select arc keeps both because its
-states trade places at slow input transitions.
+states trade places at slow input transitions. On jms_csmux_2 each data arc
+keeps one state and the select arc both, at every corner.
 
 The table deck holds one copy of the cell for each kept state. Its seven input
 transitions run as successive edges, a rise and then a fall for each, and the
@@ -109,6 +116,50 @@ S to X rise transition, 18.6 ps, 1 fF         19.09 ps  18.93 ps
 The leakage check uses the schematic netlist, so it differs from the extracted
 one by the parasitics' share only. The tolerances are 10% for capacitance and
 leakage, 15% for energy, 3% for the delay and 5% for the transition.
+
+Legal pairs
+-----------
+
+jms_csmux_2 takes its select in both senses, S and S_N, and is used only
+while they differ. You declare such a pair in characterise/cells.tcl with the
+key ``pairs``, which lists a lead pin and then its partner, for example
+``pairs {S S_N}``. Both pins must be inputs, and a pin may be in one pair
+only. The characteriser stops with the cell named if a pair breaks either
+rule, before it writes a deck.
+
+The partner always holds the opposite level of its lead, so no side state,
+leakage state or ``when`` has the two equal, and jms_csmux_2 has eight
+leakage states instead of sixteen. The partner has no arc of its own. In the
+scan and table decks of the lead's arc, a source of its own drives the
+partner with the lead's ramp inverted, so both pins cross half the supply at
+the same time.
+
+Liberty carries the lead's arc twice, related once to each pin of the pair,
+with the same delay, transition and energy tables. The partner's arc has the
+opposite timing_sense, which leaves non_unate as it is. Sign-off moves the
+pins of a ``legal`` pair together and accepts either arc for such a move, so
+arcs from S alone would pass its liberty and arcs checks too. The partner
+still needs its arc, because a timing tool would leave paths through S_N
+untimed, and a Verilog simulator passes a change of an input that has no
+specify path to the output at once. characterise/specify.tcl therefore stops
+on a timed cell with an input that has no arc. The arcs must be non_unate. A
+unate sense leaves half of the select's moves without an arc, which sign-off
+lists as arcs that the library leaves out.
+
+Each of the two arcs carries the whole energy of a move of the pair, because
+OpenSTA weights the internal power groups of an output by the activity of
+their related pins and so counts equal groups once.
+
+Each pin of the pair takes its capacitance from its own source, as the
+largest over the kept states (rise and fall apart). In each state one pin of
+the pair gates a branch whose inner node floats, and it then draws only a
+fifth of the charge (1.6 fF against 8.9 fF in the typical corner). The largest
+is what a driver of the pair sees, and it is the same for S and S_N.
+
+signoff/jms.toml gives the cell ``legal = "S ^ S_N"``, so that sign-off
+simulates legal states only and moves the pair together. Without it,
+sign-off also drives S and S_N equal, where the output floats or follows the
+wrong data input, and its logic and arcs checks fail.
 
 Running
 -------
