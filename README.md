@@ -31,7 +31,7 @@ jms_tap_1 within 20 um of every device (LU.a, LU.b).
 ## Building
 
 You need the tools of the machine image on PATH (Magic 8.3, netgen, ngspice,
-KLayout, Tcl 8.6) and the IHP SG13G2 kit under `PDK_ROOT` (default
+KLayout, Icarus Verilog, Tcl 8.6) and the IHP SG13G2 kit under `PDK_ROOT` (default
 /opt/pdk). Sign-off needs `signoff`, the sign-off command installed on the
 machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
