@@ -53,7 +53,7 @@ $(KIT_GDS):
 $(LIBS) &: $(EXTRACTED) $(CHARACTERISER) $(CELL_LEF)
 	@tclsh characterise/characterise.tcl
 
-build/verilog/jms.v: verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib characterise/specify.tcl characterise/liberty_read.tcl
+build/verilog/jms.v: verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib characterise/specify.tcl characterise/liberty_read.tcl characterise/cells.tcl
 	@mkdir -p build/verilog
 	@tclsh characterise/specify.tcl verilog/jms_functions.v build/lib/jms_typ_1p20V_25C.lib $@
 

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_read.tcl]
+source [file join $here cells.tcl]
 
 namespace eval specify {
     # table point of every delay: rows and columns counted from 0
@@ -147,14 +148,17 @@ proc specify::block {cell_group module liberty functions} {
         }
     }
 
-    # Every input of a timed cell needs a path, because a simulator passes a
-    # change on an input without one to the outputs at once.  A paired
-    # select that has arcs from one of its pins only would do that.
-    if {[llength $lines] > 0} {
-        foreach port [dict get $module ports] {
-            if {[lindex [dict get $directions $port] 0] ne "input"} {continue}
-            if {[lsearch -glob $lines "        ($port => *"] < 0} {
-                error "$liberty: cell $cell has no timing arc from $port, an input of module $cell at $functions:[lindex [dict get $directions $port] 1]"
+    # Both pins of a legal pair need their paths, because a simulator passes a
+    # change on an input without one to the outputs at once.
+    if {[dict exists $::cells $cell pairs]} {
+        foreach {lead partner} [dict get $::cells $cell pairs] {
+            set timed {}
+            foreach pin [list $lead $partner] {
+                if {[lsearch -glob $lines "        ($pin => *"] >= 0} {lappend timed $pin}
+            }
+            if {[llength $timed] == 1} {
+                set missing [expr {$timed eq $lead ? $partner : $lead}]
+                error "$liberty: cell $cell has a timing arc from $timed and none from $missing, the other pin of its pair"
             }
         }
     }

@@ -381,14 +381,19 @@ test specify-33 {missing Liberty} -body {
     libtest::specify absent tests/cases/liberty/probe.v
 } -result {1 {error: FILE: cannot read Liberty}}
 
-# a select pair: both pins need a path, or the simulator passes one at once
-test specify-34 {a pair with arcs from both pins gives two paths} -body {
-    list {*}[libtest::specify pair tests/cases/liberty/pair.v] {*}[libtest::paths pair]
-} -result {0 {} {        (S => XN) = (0.1569, 0.1678);} {        (S_N => XN) = (0.1569, 0.1678);}}
+# a legal pair of characterise/cells.tcl: both pins need a path, or the
+# simulator passes one at once
+test specify-34 {jms_csmux_2 with arcs from both pins of its pair gives four paths} -body {
+    list {*}[libtest::specify pair tests/cases/liberty/pair.v] {*}[lmap line [libtest::paths pair] {string trim $line}]
+} -result {0 {} {(A0 => XN) = (0.1569, 0.1678);} {(A1 => XN) = (0.1569, 0.1678);} {(S => XN) = (0.1569, 0.1678);} {(S_N => XN) = (0.1569, 0.1678);}}
 
-test specify-35 {a pair with arcs from S only is refused, naming S_N} -body {
-    libtest::specify pair_one_arc tests/cases/liberty/pair.v
-} -result {1 {error: FILE: cell probe_pair has no timing arc from S_N, an input of module probe_pair at FUNCTIONS:5}}
+test specify-35 {arcs from S and none from S_N are refused, naming S_N} -body {
+    libtest::specify pair_lead_only tests/cases/liberty/pair.v
+} -result {1 {error: FILE: cell jms_csmux_2 has a timing arc from S and none from S_N, the other pin of its pair}}
+
+test specify-35b {arcs from S_N and none from S are refused, naming S} -body {
+    libtest::specify pair_partner_only tests/cases/liberty/pair.v
+} -result {1 {error: FILE: cell jms_csmux_2 has a timing arc from S_N and none from S, the other pin of its pair}}
 
 test specify-36 {the committed typical Liberty gives jms_csmux_2 a path from each pin of its pair} -body {
     set output [file join $libtest::folder committed.v]

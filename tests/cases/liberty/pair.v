@@ -1,8 +1,10 @@
-// Probe cell with a select pair
+// jms_csmux_2 alone, for the cases with its pair
 
-module probe_pair (XN, S, S_N);
+`timescale 1ns / 1ps
+
+module jms_csmux_2 (XN, A0, A1, S, S_N);
     output XN;
-    input S, S_N;
+    input A0, A1, S, S_N;
 
-    assign XN = (S ^ S_N) === 1'b1 ? S_N : 1'bx;
+    assign XN = (S ^ S_N) === 1'b1 ? !(S ? A1 : A0) : 1'bx;
 endmodule

@@ -1,32 +1,0 @@
-/* Probe cell with a select pair, arcs from S only */
-library (probe) {
-  lu_table_template (delay_2x2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966");
-    index_2 ("0.001, 0.0234");
-  }
-  cell (probe_pair) {
-    pin (XN) {
-      direction : output;
-      timing () {
-        related_pin : "S";
-        timing_sense : non_unate;
-        cell_rise (delay_2x2) {
-          values ("0.0652533, 0.127432", "0.0950178, 0.156867");
-        }
-        cell_fall (delay_2x2) {
-          values ("0.0885053, 0.14077", "0.115379, 0.167788");
-        }
-      }
-    }
-    pin (S) {
-      direction : input;
-      capacitance : 0.00371576;
-    }
-    pin (S_N) {
-      direction : input;
-      capacitance : 0.00371576;
-    }
-  }
-}
