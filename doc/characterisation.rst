@@ -141,8 +141,9 @@ pins of a ``legal`` pair together and accepts either arc for such a move, so
 arcs from S alone would pass its liberty and arcs checks too. The partner
 still needs its arc, because a timing tool would leave paths through S_N
 untimed, and a Verilog simulator passes a change of an input that has no
-specify path to the output at once. characterise/specify.tcl therefore stops
-on a timed cell with an input that has no arc. The arcs must be non_unate. A
+specify path to the output at once. characterise/specify.tcl therefore reads
+the pairs of characterise/cells.tcl and stops where Liberty gives one pin of a
+pair an arc and the other none. The arcs must be non_unate. A
 unate sense leaves half of the select's moves without an arc, which sign-off
 lists as arcs that the library leaves out.
 
