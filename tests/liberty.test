@@ -53,6 +53,30 @@ test liberty-1 {every committed Liberty parses with both mux2 cells} -body {
     }
 } -result {}
 
+test liberty-1b {in every committed Liberty, S_N of jms_csmux_2 carries the arcs of S} -body {
+    set found {}
+    foreach path [lsort [glob lib/jms_*.lib]] {
+        set cell [lindex [libread::children [libread::parse $path jms_csmux_2] cell jms_csmux_2] 0]
+        set output [lindex [libread::children $cell pin XN] 0]
+        foreach kind {timing internal_power} {
+            foreach group [libread::children $output $kind] {
+                set arcs($kind,[libread::attribute $group related_pin]) $group
+            }
+        }
+        set same [expr {[libread::attribute $arcs(timing,S) timing_sense] eq "non_unate"
+            && [libread::attribute $arcs(timing,S_N) timing_sense] eq "non_unate"}]
+        foreach {kind tables} {timing {cell_rise cell_fall rise_transition fall_transition} internal_power {rise_power fall_power}} {
+            foreach table $tables {
+                set lead [libread::values [lindex [libread::children $arcs($kind,S) $table] 0]]
+                set partner [libread::values [lindex [libread::children $arcs($kind,S_N) $table] 0]]
+                set same [expr {$same && [llength $lead] == 7 && $lead eq $partner}]
+            }
+        }
+        lappend found [file tail $path] $same
+    }
+    set found
+} -result {jms_fast_1p32V_m40C.lib 1 jms_slow_1p08V_125C.lib 1 jms_typ_1p20V_25C.lib 1}
+
 test liberty-2 {specify.tcl on the committed typical Liberty writes verilog/jms.v byte for byte} -body {
     set output [file join $libtest::folder jms.v]
     exec tclsh characterise/specify.tcl verilog/jms_functions.v lib/jms_typ_1p20V_25C.lib $output
