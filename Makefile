@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 
 .PHONY: all layout extract characterise cells lef lib verilog check-cdl test signoff tests clean
 
-CHARACTERISED := jms_mux2_1 jms_mux2_2
+CHARACTERISED := jms_mux2_1 jms_mux2_2 jms_csmux_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
 KIT_COMPARED := sg13g2_mux2_1 sg13g2_mux2_2
