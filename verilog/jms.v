@@ -32,5 +32,21 @@ module jms_mux2_2 (X, A0, A1, S);
     endspecify
 endmodule
 
+// X whenever S and S_N are equal or unknown, so that a pair tied to one
+// sense fails in simulation
+module jms_csmux_2 (XN, A0, A1, S, S_N);
+    output XN;
+    input A0, A1, S, S_N;
+
+    assign XN = (S ^ S_N) === 1'b1 ? !(S ? A1 : A0) : 1'bx;
+
+    specify
+        (A0 => XN) = (0.1435, 0.1023);
+        (A1 => XN) = (0.1398, 0.0997);
+        (S => XN) = (0.1202, 0.0885);
+        (S_N => XN) = (0.1202, 0.0885);
+    endspecify
+endmodule
+
 module jms_tap_1 ();
 endmodule
