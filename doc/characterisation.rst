@@ -143,9 +143,9 @@ still needs its arc, because a timing tool would leave paths through S_N
 untimed, and a Verilog simulator passes a change of an input that has no
 specify path to the output at once. characterise/specify.tcl therefore reads
 the pairs of characterise/cells.tcl and stops where Liberty gives one pin of a
-pair an arc and the other none. The arcs must be non_unate. A
-unate sense leaves half of the select's moves without an arc, which sign-off
-lists as arcs that the library leaves out.
+pair an arc and the other none. The arcs must be non_unate. A unate sense
+leaves half of the select's moves without an arc, and sign-off's liberty
+check then fails with those moves as missing arcs.
 
 Each of the two arcs carries the whole energy of a move of the pair, because
 OpenSTA weights the internal power groups of an output by the activity of
@@ -153,9 +153,9 @@ their related pins and so counts equal groups once.
 
 Each pin of the pair takes its capacitance from its own source, as the
 largest over the kept states (rise and fall apart). In each state one pin of
-the pair gates a branch whose inner node floats, and it then draws only a
-fifth of the charge (1.6 fF against 8.9 fF in the typical corner). The largest
-is what a driver of the pair sees, and it is the same for S and S_N.
+the pair gates a branch whose inner node floats, and it then draws about a
+quarter of the charge (2.2 fF against 7.9 fF for S in the typical corner). The
+largest is what a driver of the pair sees.
 
 signoff/jms.toml gives the cell ``legal = "S ^ S_N"``, so that sign-off
 simulates legal states only and moves the pair together. Without it,
