@@ -14,7 +14,7 @@ the router places them like any standard cell.
 | jms_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 9 | drawn |
 | jms_mux2_2 | as jms_mux2_1, two output fingers | A0 A1 S X | 10 | drawn |
 | jms_tap_1 | well and substrate tie | none | 1 | drawn |
-| jms_csmux_2 | XN = !(S ? A1 : A0), S_N the inverse of S | A0 A1 S S_N XN | 13 | drawn, not characterised |
+| jms_csmux_2 | XN = !(S ? A1 : A0), S_N the inverse of S | A0 A1 S S_N XN | 13 | drawn |
 
 The cells still to come, and every other open item, are listed in
 signoff/pending.
@@ -141,7 +141,10 @@ lib/jms_CORNER.lib comes from the project's characteriser, described in
 doc/characterisation.rst. The corners are those of the kit's Liberty:
 typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. verilog/jms.v holds the
 functional models of verilog/jms_functions.v with specify delays taken from
-the typical Liberty at its second input transition and second load.
+the typical Liberty at its second input transition and second load. The
+model of jms_csmux_2 gives XN as x while S and S_N are equal or unknown, and
+its Liberty times both pins of the pair (Characterisation, section Legal
+pairs).
 
 The plan's review and what covers each finding are kept in
 doc/design_review.rst.
