@@ -21,8 +21,10 @@ proc libtest::parse {name {cells ""}} {
     return ok
 }
 
-# run specify.tcl on one case; exit code and message, paths as FILE and FUNCTIONS
-proc libtest::specify {name {functions verilog/jms_functions.v}} {
+# run specify.tcl on one case; exit code and message, paths as FILE and
+# FUNCTIONS.  The cut Liberty holds the mux2 pair only, so its cases take the
+# models of those two cells.
+proc libtest::specify {name {functions tests/cases/liberty/mux2.v}} {
     variable cases
     variable folder
     set path $cases/$name.lib
@@ -50,6 +52,30 @@ test liberty-1 {every committed Liberty parses with both mux2 cells} -body {
         puts "  [file tail $path] parsed"
     }
 } -result {}
+
+test liberty-1b {in every committed Liberty, S_N of jms_csmux_2 carries the arcs of S} -body {
+    set found {}
+    foreach path [lsort [glob lib/jms_*.lib]] {
+        set cell [lindex [libread::children [libread::parse $path jms_csmux_2] cell jms_csmux_2] 0]
+        set output [lindex [libread::children $cell pin XN] 0]
+        foreach kind {timing internal_power} {
+            foreach group [libread::children $output $kind] {
+                set arcs($kind,[libread::attribute $group related_pin]) $group
+            }
+        }
+        set same [expr {[libread::attribute $arcs(timing,S) timing_sense] eq "non_unate"
+            && [libread::attribute $arcs(timing,S_N) timing_sense] eq "non_unate"}]
+        foreach {kind tables} {timing {cell_rise cell_fall rise_transition fall_transition} internal_power {rise_power fall_power}} {
+            foreach table $tables {
+                set lead [libread::values [lindex [libread::children $arcs($kind,S) $table] 0]]
+                set partner [libread::values [lindex [libread::children $arcs($kind,S_N) $table] 0]]
+                set same [expr {$same && [llength $lead] == 7 && $lead eq $partner}]
+            }
+        }
+        lappend found [file tail $path] $same
+    }
+    set found
+} -result {jms_fast_1p32V_m40C.lib 1 jms_slow_1p08V_125C.lib 1 jms_typ_1p20V_25C.lib 1}
 
 test liberty-2 {specify.tcl on the committed typical Liberty writes verilog/jms.v byte for byte} -body {
     set output [file join $libtest::folder jms.v]
@@ -378,6 +404,30 @@ test specify-32 {missing functions file} -body {
 test specify-33 {missing Liberty} -body {
     libtest::specify absent tests/cases/liberty/probe.v
 } -result {1 {error: FILE: cannot read Liberty}}
+
+# a legal pair of characterise/cells.tcl: both pins need a path, or the
+# simulator passes one at once
+test specify-34 {jms_csmux_2 with arcs from both pins of its pair gives four paths} -body {
+    list {*}[libtest::specify pair tests/cases/liberty/pair.v] {*}[lmap line [libtest::paths pair] {string trim $line}]
+} -result {0 {} {(A0 => XN) = (0.1569, 0.1678);} {(A1 => XN) = (0.1569, 0.1678);} {(S => XN) = (0.1569, 0.1678);} {(S_N => XN) = (0.1569, 0.1678);}}
+
+test specify-35 {arcs from S and none from S_N are refused, naming S_N} -body {
+    libtest::specify pair_lead_only tests/cases/liberty/pair.v
+} -result {1 {error: FILE: cell jms_csmux_2 has a timing arc from S and none from S_N, the other pin of its pair}}
+
+test specify-35b {arcs from S_N and none from S are refused, naming S} -body {
+    libtest::specify pair_partner_only tests/cases/liberty/pair.v
+} -result {1 {error: FILE: cell jms_csmux_2 has a timing arc from S_N and none from S, the other pin of its pair}}
+
+test specify-36 {the committed typical Liberty gives jms_csmux_2 a path from each pin of its pair} -body {
+    set output [file join $libtest::folder committed.v]
+    exec tclsh characterise/specify.tcl verilog/jms_functions.v lib/jms_typ_1p20V_25C.lib $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    regexp {module jms_csmux_2 .*?endmodule} $text module
+    lmap line [lsearch -all -inline -regexp [split $module "\n"] {=>}] {lindex [regexp -inline {\((\w+) => (\w+)\)} $line] 1}
+} -result {A0 A1 S S_N}
 
 file delete -force $libtest::folder
 
