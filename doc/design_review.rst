@@ -21,11 +21,11 @@ severities, and none is assigned before the cases are simulated.
 The tables give, for each finding, the failing case, its severity, the fix in
 the architecture, the test or run that covers it and whether that test or run
 exists in this repository. At present ``signoff run signoff/jms.toml``
-exists for jms_mux2_1, jms_mux2_2 and jms_tap_1, with drc, abutment (against
-the kit's neighbours in every flip and across shared rails), lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt, and so do the characterisation
-step of .ci/run with its printed times and the kit comparison bench
-(kitcmp). Every test or run marked "not built yet" stands
+exists for jms_mux2_1, jms_mux2_2, jms_csmux_2 and jms_tap_1, with drc,
+abutment (against the kit's neighbours in every flip and across shared
+rails), lvs, pex, lef, original, logic, liberty, arcs and rebuilt, and so do
+the characterisation step of .ci/run with its printed times, the kit
+comparison bench (kitcmp) and the carry-select column bench (csel). Every test or run marked "not built yet" stands
 in signoff/pending, where you will also find the rows named for the open
 cases.
 
@@ -118,7 +118,10 @@ Review of the plan
        1.4 a stretch. The column is benched at schematic level first.
      - Rows csel_toggle, csel_kit_ratio and enbuf_skew, and the
        schematic-level column bench
-     - not built yet
+     - The csel bench (benches/csel) runs the column with a candidate
+       driver in the deck, at every corner under ``signoff run``, and
+       doc/studies/csel_sizing.rst gives its sizing study. The rows stay
+       pending on jms_enbuf_8 and jms_slice8.
    * - 9
      - The 0.4 GHz bus anchor came from a Metal3 line. On the Metal5 line of
        the bench sg13g2_ebufn_2 already reaches about 0.75 GHz, so the
@@ -194,7 +197,9 @@ Review of the plan
        measured again by search before their floors are relied on.
      - The printed run counts and bracket widths of the csel, da and bus
        benches, and the step times of .ci/run
-     - not built yet
+     - The csel bench prints both brackets and run counts at every corner,
+       and its figures script fails an undecided search or a bracket wider
+       than 1%. The da and bus benches are not built yet.
    * - 17
      - The bit row budget of 83 sites left one site spare, not eight, and its
        bound follows from the tie geometry, which gives 87 sites.
@@ -273,7 +278,8 @@ Second review
        and the kit circuit in the same deck.
      - Rows csel_kit_ratio, da_kit_ratio and bus_kit_ratio, whose locked
        text now asks for a search for each rate in the same deck
-     - open, the benches are not built yet
+     - The csel bench searches both columns in one deck on extracted
+       netlists. The da and bus benches are not built yet.
    * - 2
      - jms_mux4_1 selects the decimal-adjust correction, but the slice has no
        pin to carry it to the adder in the control logic, and the left
@@ -478,9 +484,12 @@ it now stands.
        edge cannot be measured. jms_enbuf_8's supply energy would stand under
        both outputs.
      - medium
-     - Open, to be built with those cells.
-     - plan:characterise:legal_pairs, three_state and two_outputs
-     - listed in signoff/pending
+     - Legal pairs are built with jms_csmux_2: S and S_N switch together
+       and no state holds them equal (doc/characterisation.rst). The other
+       two stay open, to be built with their cells.
+     - ``signoff run`` logic, liberty and arcs of jms_csmux_2;
+       plan:characterise:three_state and two_outputs
+     - pairs exist and pass; the others listed in signoff/pending
    * - 9
      - Per-deck times were credited late, when another ngspice ended,
        because child processes held copies of each other's pipes.
@@ -489,4 +498,48 @@ it now stands.
        taken when that line arrives.
      - The times printed per cell and corner
      - exists
+
+Found while building the carry-select bench
+-------------------------------------------
+
+These came up while the csel bench and its sizing study were built, and each
+was shown by a run of the bench (doc/studies/csel_sizing.rst names the
+runs). Neither changes the architecture, so no review was held. The first is
+fixed in the bench, and the second stays open for jms_enbuf_8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With one rate a transient, three of the six searches (library and
+       kit at three corners) were still undecided after nine transients.
+       The first guess lies 1.7 to 2.4 times below the rate, and the kit's
+       shortfall stays near its floor until a few percent below its rate,
+       so regula falsi creeps from the passing end.
+     - high
+     - Each transient runs the square wave at two rates, three periods
+       each, and the bracket shrinks to 1% within five transients after it
+       is found (benches/csel/README.rst).
+     - The printed run counts of the csel bench, and its figures script,
+       which fails an undecided search
+     - exists, every search of the study decided within seven transients
+   * - 2
+     - The candidate driver with which the library column meets
+       csel_toggle and csel_kit_ratio at every corner has 36 fingers, about
+       42 sites by the density of sg13g2_buf_8, against about 20 sites a
+       jms_enbuf_8 in the plan's row 8, which holds three. A driver of 26
+       fingers gives a ratio of 1.00 to 1.09.
+     - high
+     - None yet. jms_enbuf_8 must be drawn smaller than the candidate, or
+       row 8 must hold fewer buffers or grow.
+     - plan:review:enbuf_size, and the csel bench once jms_enbuf_8 replaces
+       the candidate
+     - open, listed in signoff/pending
 

@@ -235,3 +235,41 @@ test csel-21 {search on first-order columns brackets the hand calculation} -body
     list [expr {$library <= $library_hand * 1.002 && $library_fail >= $library_hand * 0.998}] \
         [expr {$kit <= $kit_hand * 1.002 && $kit_fail >= $kit_hand * 0.998}]
 } -result {1 1}
+
+# Sizing study driver
+source benches/csel/study.tcl
+
+test csel-study-1 {unknown option stops the study} -body {
+    list [catch {study::options {-corner typ_1p20V_25C}} message] $message
+} -result {1 {study: unknown option -corner}}
+
+test csel-study-2 {unknown corner stops the study} -body {
+    list [catch {study::options {-corners nokit_corner}} message] $message
+} -result {1 {study: unknown corner nokit_corner}}
+
+test csel-study-3 {unknown kit netlist kind stops the study} -body {
+    list [catch {study::options {-kit drawn}} message] $message
+} -result {1 {study: -kit is plain or extracted, not drawn}}
+
+test csel-study-4 {a setting that names no parameter of the deck stops the study} -body {
+    list [catch {study::deck typ_1p20V_25C {drive_finger 9} {}} message] $message
+} -result {1 {study: the deck has no parameter drive_finger}}
+
+test csel-study-5 {a setting changes its parameter and nothing else} -body {
+    set deck [study::deck slow_1p08V_125C {drive_fingers 12} {}]
+    list [regexp -line {^\.param first_fingers=8 gate_fingers=6 middle_fingers=6 drive_fingers=12$} $deck] \
+        [regexp -line {^\.temp 125$} $deck] [regexp -line {^\.param vdd=1.08$} $deck]
+} -result {1 1 1}
+
+test csel-study-6 {a schematic line that is no transistor stops the conversion} -body {
+    set path [file join $folder garbled.cdl]
+    set channel [open $path w]
+    puts $channel ".SUBCKT jms_csmux_2 XN A0 A1 S S_N VDD VSS\nR1 XN A0 1k\n.ENDS"
+    close $channel
+    list [catch {study::convert_cdl $path} message] [string map [list $path FILE] $message]
+} -result {1 {study: FILE:2: cannot convert: R1 XN A0 1k}}
+
+test csel-study-7 {a log without the closing line is refused} -body {
+    set path [csel_log study_cut {} {{csel search complete}}]
+    list [catch {study::figures $path} message] [string map [list $path FILE] $message]
+} -result {1 {study: FILE ends before the search is complete}}

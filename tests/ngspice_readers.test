@@ -26,6 +26,9 @@ test ngspice-probe-1 {the decks write what the good cases hold} -body {
         set channel [open [file join $folder $fresh]]
         set text [read $channel]
         close $channel
+        # ngspice prints its progress line only when a run takes long enough,
+        # which depends on the machine's load
+        regsub -all -line {^[^\n]*Reference value[^\n]*\n} $text {} text
         set channel [open $cases/$good]
         lappend same [expr {$text eq [read $channel]}]
         close $channel

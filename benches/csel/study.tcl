@@ -1,11 +1,8 @@
 # Carry-select column sizing study
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-source [file join $root characterise run.tcl]
-source [file join $root characterise corners.tcl]
-
 namespace eval study {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
     variable kit_cells {sg13g2_buf_8 sg13g2_mux2_1 sg13g2_einvn_4 sg13g2_inv_4}
     variable figures {
         library_pass_ghz library_fail_ghz library_runs library_decided
@@ -14,11 +11,13 @@ namespace eval study {
         transients
     }
 }
+source [file join $study::root characterise run.tcl]
+source [file join $study::root characterise corners.tcl]
 
 # command line: -corners {..} -kit plain|extracted -library study|schematic|extracted
 # -variants {name {param value ..} ..} -out FOLDER
 proc study::options {arguments} {
-    global root
+    variable root
     set options [dict create corners [dict keys $::corners] kit extracted library study \
         variants {base {}} out [file join $root build csel_study]]
     foreach {key value} $arguments {
@@ -69,7 +68,9 @@ proc study::convert_cdl {path} {
 
 # netlists of the cells that the deck places
 proc study::netlists {options} {
-    global root env
+    global env
+    variable root
+    variable here
     variable kit_cells
     set lines {}
     if {[dict get $options kit] eq "plain"} {
@@ -84,7 +85,7 @@ proc study::netlists {options} {
         }
     }
     switch -- [dict get $options library] {
-        study {lappend lines [study::text [file join $::here study_csmux.sp]]}
+        study {lappend lines [study::text [file join $here study_csmux.sp]]}
         schematic {lappend lines [study::convert_cdl [file join $root cells jms_csmux_2 jms_csmux_2.cdl]]}
         extracted {
             set path [file join $root build extracted jms_csmux_2.spice]
@@ -98,7 +99,8 @@ proc study::netlists {options} {
 # the bench deck with corner, netlists and parameter values filled in
 proc study::deck {corner settings netlists} {
     global env
-    set bench [study::text [file join $::here csel.sp]]
+    variable here
+    set bench [study::text [file join $here csel.sp]]
     set title [lindex [split $bench \n] 0]
     set body [join [list $netlists {*}[lrange [split $bench \n] 1 end]] \n]
     foreach {name value} $settings {
