@@ -39,7 +39,7 @@ machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists (with those of sg13g2_mux2_1 and sg13g2_mux2_2 for the kit comparison), Liberty at the three corners and the Verilog models, after checking each schematic |
+| `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists (with those of the kit cells that the kitcmp and csel benches and the sizing study place), Liberty at the three corners and the Verilog models, after checking each schematic |
 | `make test` | builds, runs `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
 
 The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
@@ -134,6 +134,15 @@ comparison bench, benches/kitcmp. It places jms_mux2_1 and jms_mux2_2 beside
 sg13g2_mux2_1 and sg13g2_mux2_2, all four as extracted netlists, and its
 README gives the arcs, the definitions of delay and energy, and the figures of
 a named sign-off run.
+
+The carry-select column bench, benches/csel, measures the toggle rate of
+eight jms_csmux_2 on their select straps against sg13g2_buf_8 driving eight
+sg13g2_mux2_1, both columns in one deck, by the search of the architecture,
+and prints `csel.toggle_ghz` and `csel.kit_ratio` at every corner. Until
+jms_enbuf_8, jms_tinv_4 and jms_slice8 exist, its library column is driven by
+a candidate driver held in the deck, so the specification's rows, which are
+held on the slice, stay in signoff/pending. Its README describes the columns
+and the search, and doc/studies/csel_sizing.rst gives the sizing study.
 
 ## Liberty and Verilog
 
