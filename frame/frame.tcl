@@ -44,6 +44,8 @@ namespace eval frame {
     variable active_space 0.21
     variable metal1_width 0.16
     variable metal1_space 0.18
+    # beside a line over 0.3 um wide, such as a rail, for a run over 1 um
+    variable metal1_wide_space 0.22
     variable metal1_endcap 0.05
     variable via1 0.19
     variable via1_enclosure 0.01

@@ -9,17 +9,17 @@ proc csmux_beside {gap} {
     list [list 0.5 1.0 1.0 1.16 B] [list $x0 1.0 [expr {$x0 + 0.5}] 1.16 B]
 }
 
-test csmux-fingers-1 {three fingers a branch, the most the row routes} -body {
-    csmux::check_fingers 3
+test csmux-fingers-1 {two fingers a branch, the count the row draws} -body {
+    csmux::check_fingers 2
 } -result {}
 
-test csmux-fingers-2 {four fingers a branch are refused} -body {
-    csmux::check_fingers 4
-} -returnCodes error -result {csmux: 4 fingers a branch, the row routes 1 to 3}
+test csmux-fingers-2 {three fingers a branch are refused} -body {
+    csmux::check_fingers 3
+} -returnCodes error -result {csmux: 3 fingers a branch, the row draws 2}
 
-test csmux-fingers-3 {no finger is refused} -body {
-    csmux::check_fingers 0
-} -returnCodes error -result {csmux: 0 fingers a branch, the row routes 1 to 3}
+test csmux-fingers-3 {one finger a branch is refused} -body {
+    csmux::check_fingers 1
+} -returnCodes error -result {csmux: 1 fingers a branch, the row draws 2}
 
 test csmux-fingers-4 {a missing finger count is refused} -body {
     csmux::check_fingers ""
@@ -29,9 +29,9 @@ test csmux-fingers-5 {a finger count with a stray character is refused} -body {
     csmux::check_fingers 2x
 } -returnCodes error -result {csmux: finger count "2x" is no whole number}
 
-test csmux-sites-1 {sites at one, two and three fingers a branch} -body {
-    lmap fingers {1 2 3} {csmux::sites $fingers}
-} -result {8 13 20}
+test csmux-sites-1 {sites at two fingers a branch} -body {
+    csmux::sites 2
+} -result 13
 
 test csmux-fit-1 {two fingers fit 13 sites} -body {
     format %.2f [dict get [csmux::plan 2 13] width]
@@ -41,9 +41,31 @@ test csmux-fit-2 {two fingers do not fit 12 sites} -body {
     csmux::plan 2 12
 } -returnCodes error -result {csmux: 2 fingers a branch need 13 sites, not 12}
 
-test csmux-fit-3 {columns at three fingers, with a break between the halves} -body {
-    lmap item [csmux::sequence 3] {lindex $item 0}
-} -result {edge select pad data rail data pad select xn select pad data rail break rail data pad select xn select pad data rail data pad select edge}
+test csmux-fit-3 {a site count with a stray character is refused} -body {
+    csmux::plan 2 13x
+} -returnCodes error -result {csmux: site count "13x" is no whole number}
+
+test csmux-columns-1 {each data gate one poly pitch from its select gate, XN one contacted pitch wide} -body {
+    set columns [dict get [csmux::plan 2 13] columns]
+    set pitches {}
+    foreach {left right} {data1 select1 select1 select2 select2 data2 data3 select3 select3 select4 select4 data4} {
+        lappend pitches [format %.3f [expr {[dict get $columns $right] - [dict get $columns $left]}]]
+    }
+    set pitches
+} -result {0.310 0.510 0.310 0.310 0.510 0.310}
+
+test csmux-columns-2 {the break widens until the S_N pin starts at its contact} -body {
+    set least [csmux::place 0]
+    set columns [dict get [csmux::plan 2 13] columns]
+    list [format %.3f [expr {[dict get $columns data3] - [dict get $least data3]}]] \
+        [format %.3f [dict get $columns select_bar_cut]]
+} -result {0.275 4.585}
+
+test csmux-columns-3 {a wider cell widens the break no further} -body {
+    set narrow [dict get [csmux::plan 2 13] columns]
+    set wide [dict get [csmux::plan 2 14] columns]
+    format %.3f [expr {[dict get $wide data3] - [dict get $narrow data3]}]
+} -result {0.000}
 
 test csmux-clear-1 {another net exactly the metal1 spacing away} -body {
     lassign [csmux_beside 0.18] shape other
@@ -98,7 +120,7 @@ test csmux-pin-1 {pins of jms_csmux_2} -body {
         lappend found $net [lmap point $points {lmap value $point {format %.2f $value}}]
     }
     set found
-} -result {XN {{6.00 2.31} {6.00 2.73}} S {{0.72 1.05} {1.20 1.05}} A0 {{0.72 2.31} {1.20 2.31}} A1 {{1.68 1.89} {2.16 1.89}} S_N {{5.52 1.47} {5.52 1.89}}}
+} -result {XN {{1.68 1.47} {1.68 1.89}} S {{0.72 1.89} {1.20 1.89}} A0 {{5.52 2.73} {6.00 2.73}} A1 {{2.64 1.05} {3.12 1.05}} S_N {{4.56 1.89} {5.04 1.89}}}
 
 test csmux-pin-2 {no clear place for a pin fails} -body {
     csmux::place_pin B {{h 2}} 1.0 {{0.0 0.0 4.0 3.78 C}} 4.0

@@ -1,193 +1,92 @@
 # Clocked-inverter mux body
 
-# The S fingers lie left of the centre and the S_N fingers right of it, in one
-# diffusion strip a row.  Select gates run straight through both rows, while
-# each data column has A0 in one row and A1 in the other, so its poly splits
-# in the gap into an upper and a lower bar.  All poly contacts share one row
-# in the gap.  S and S_N run on a lane over the NMOS row, A1 and A0 on two
-# lanes under the PMOS row, and XN on the lane nearest each rail and on a
-# riser at each side edge.
+# Each half mirrors two fingers about a shared XN contact: the S half on the
+# left, the S_N half on the right.  Select columns run straight through both
+# rows, with inner nodes at the least poly spacing, so each data column splits
+# in the gap: A0 above and A1 below in the S half, the reverse in the S_N half.
+# A data piece that can't reach a contact in the gap runs round the row end in
+# poly, under the NMOS row or over the PMOS row, to a contact beside the strip.
+# The middle break holds the A0 line, which joins the data pieces that face it.
+# XN rises once a half, on a strap just clear of the select contact, and its
+# halves meet in the gap.  A1 runs under the XN contacts of the NMOS row and
+# A0 over those of the PMOS row, each as far from XN as the rail straps allow.
 namespace eval csmux {
-    # Two pairs of fingers in a half would put an A0 pad under the A1 lane.
-    variable max_fingers 3
+    # The halves pair their fingers about XN, so the row draws two a branch.
+    variable finger_count 2
 
-    # pitches along the row, centre to centre in um
+    # half sizes in um
     variable half_gate [expr {$frame::gate_length / 2.0}]
     variable half_cut [expr {$frame::cut / 2.0}]
     variable half_metal [expr {$frame::metal1_width / 2.0}]
     variable pad_half [expr {$half_cut + $frame::cut_in_poly}]
-    variable contact_to_gate [expr {$half_cut + $frame::cut_to_gate + $half_gate}]
-    variable pad_to_pad [expr {2 * $pad_half + $frame::poly_space}]
-    variable pad_to_gate [expr {$pad_half + $frame::poly_space + $half_gate}]
-    variable contact_to_end [expr {$half_cut + $frame::cut_in_active}]
-    variable break_half [expr {$half_cut + $frame::cut_to_active_on_poly}]
     variable strap_half [expr {$half_cut + $frame::metal1_endcap}]
+    variable pin_half_width [expr {$frame::via1 / 2.0 + $frame::via1_enclosure}]
+    variable pin_half_length [expr {$frame::via1 / 2.0 + $frame::via1_endcap}]
 
-    # side edges: XN riser, end contact, first select gate
-    variable riser_in [expr {$frame::metal1_space / 2.0}]
-    variable riser_out [expr {$riser_in + $frame::metal1_width}]
-    variable end_contact [expr {$frame::active_space / 2.0 + $contact_to_end}]
-    variable edge_to_select [expr {max($end_contact + $contact_to_gate, \
-        $riser_out + $frame::metal1_space + $half_metal)}]
+    # spacings along the row, centre to centre in um
+    variable gate_pitch [expr {$frame::gate_length + $frame::poly_space}]
+    variable contact_to_gate [expr {$half_cut + $frame::cut_to_gate + $half_gate}]
+    variable contact_to_end [expr {$half_cut + $frame::cut_in_active}]
+    variable pad_clear [expr {$pad_half + $frame::poly_space + $half_gate}]
+    variable pad_to_active [expr {max($pad_half + $frame::poly_to_active, \
+        $half_cut + $frame::cut_to_active_on_poly)}]
+    variable edge_to_pad [expr {$frame::poly_space / 2.0 + $pad_half}]
+    variable margin [expr {$frame::metal1_space / 2.0}]
 
-    # metal1 lanes, bottom edges in um, packed inward from the rail contacts
-    variable lane_pitch [expr {$frame::metal1_width + $frame::metal1_space}]
+    # pin tracks
+    variable a1_track 2
+    variable select_track 4
+    variable xn_tracks {3 4}
+    variable a0_track 6
+
+    # diffusion cut rows, bottom edges in um; XN in the PMOS row stays clear
+    # of the select pins above the gap
     variable vss_cut [expr {$frame::ndiff_bottom + $frame::cut_in_active}]
     variable vdd_cut [expr {$frame::pdiff_top - $frame::cut_in_active - $frame::cut}]
-    variable xn_low_lane [expr {$vss_cut + $lane_pitch}]
-    variable xn_high_lane [expr {$vdd_cut - $lane_pitch}]
-    variable a0_lane [expr {$xn_high_lane - $lane_pitch}]
-    variable a1_lane [expr {$a0_lane - $lane_pitch}]
+    variable xn_ncut [expr {$frame::ndiff_top - $frame::cut_in_active - $frame::cut}]
+    variable select_band_top [expr {[frame::htrack $select_track] + $pin_half_length}]
+    variable xn_pcut [expr {max($select_band_top + $frame::metal1_space, \
+        $frame::pdiff_bottom + $frame::cut_in_active)}]
 
-    # diffusion cuts, bottom edges in um
-    variable ncuts [list $vss_cut $xn_low_lane]
-    variable end_pcuts [list $a0_lane $xn_high_lane $vdd_cut]
-    variable inner_pcuts [list $xn_high_lane $vdd_cut]
-
-    # gap: pad row as high as the A1 lane allows, bars just clear of diffusion
-    variable pad_y [expr {$a1_lane - $frame::metal1_space - $frame::metal1_endcap - $half_cut}]
-    variable pad_low [expr {$pad_y - $half_cut - $frame::metal1_endcap}]
-    variable pad_high [expr {$pad_y + $half_cut + $frame::metal1_endcap}]
-    variable lower_bar [expr {$frame::ndiff_top + $frame::poly_to_active}]
-    variable upper_bar [expr {$frame::pdiff_bottom - $frame::poly_to_active - $frame::gate_length}]
+    # poly: gate ends, bars in the gap and beyond the rows, contact rows
     variable gate_bottom [expr {$frame::ndiff_bottom - $frame::poly_endcap}]
     variable gate_top [expr {$frame::pdiff_top + $frame::poly_endcap}]
-    variable jumper_y [expr {$a0_lane + $half_metal}]
+    variable ngate_end [expr {$frame::ndiff_top + $frame::poly_endcap}]
+    variable pgate_end [expr {$frame::pdiff_bottom - $frame::poly_endcap}]
+    variable lower_bar [expr {$frame::ndiff_top + $frame::poly_to_active}]
+    variable upper_bar [expr {$frame::pdiff_bottom - $frame::poly_to_active - $frame::gate_length}]
+    variable bottom_bar [expr {$frame::ndiff_bottom - $frame::poly_to_active - $frame::gate_length}]
+    variable top_bar [expr {$frame::pdiff_top + $frame::poly_to_active}]
+    variable low_pad [expr {$frame::ndiff_top + $frame::cut_to_active_on_poly + $half_cut}]
+    variable high_pad [expr {$frame::pdiff_bottom - $frame::cut_to_active_on_poly - $half_cut}]
 
-    # Keep the select lane as far from the XN lane as the data pads allow,
-    # because the XN lane runs under the S_N lane only.
-    variable select_lane [expr {$pad_low - $lane_pitch}]
+    # metal1 lanes, bottom edges in um: A1 under the XN contacts of the NMOS
+    # row and over the VSS straps elsewhere, XN in the gap above the A1
+    # contacts, A0 under the VDD straps
+    variable a1_under [expr {$frame::rail_width / 2.0 + $frame::metal1_wide_space}]
+    variable a1_over [expr {$vss_cut + $frame::cut + $frame::metal1_space}]
+    variable xn_link [expr {$low_pad + $half_cut + $frame::metal1_space}]
+    variable a0_lane [expr {$vdd_cut - $frame::metal1_space - $frame::metal1_width}]
 
     # pin shapes to try in turn, by horizontal track: h takes two vertical
     # tracks on one, v one vertical track across two
-    variable pin_options {
-        XN  {{v 5 6}}
-        S   {{h 2}}
-        A0  {{h 5} {h 2} {h 4}}
-        A1  {{h 5} {h 4}}
-        S_N {{h 2} {v 3 4}}
-    }
+    variable pin_options [list XN [list [list v {*}$xn_tracks]] S [list [list h $select_track]] \
+        A0 [list [list h $a0_track]] A1 [list [list h $a1_track]] \
+        S_N [list [list h $select_track]]]
 }
 
 proc csmux::n {value} {
     format %.3f $value
 }
 
-# refuse a finger count that the row can't route
+# refuse a finger count other than the one the row draws
 proc csmux::check_fingers {fingers} {
-    variable max_fingers
     if {![string is integer -strict $fingers]} {
         error "csmux: finger count \"$fingers\" is no whole number"
     }
-    if {$fingers < 1 || $fingers > $max_fingers} {
-        error "csmux: $fingers fingers a branch, the row routes 1 to $max_fingers"
+    if {$fingers != $csmux::finger_count} {
+        error "csmux: $fingers fingers a branch, the row draws $csmux::finger_count"
     }
-}
-
-# columns from left to right as {kind attributes}; kinds are edge (XN at a
-# side), xn, rail, zrail (rail under the A0 pad of two lone fingers), break,
-# select, data and pad
-proc csmux::sequence {fingers} {
-    csmux::check_fingers $fingers
-    set pairs [expr {$fingers / 2}]
-    set lone [expr {$fingers % 2}]
-
-    # S half: pairs of fingers about a rail, then the lone finger
-    set left {}
-    for {set pair 0} {$pair < $pairs} {incr pair} {
-        if {$pair > 0} {lappend left {xn {}}}
-        lappend left {*}[csmux::pair S A0 A1]
-    }
-    if {$lone} {
-        if {$pairs > 0} {lappend left {xn {}}}
-        lappend left {select {net S}} {pad {net A1 bar lower}} {data {}}
-    }
-
-    # S_N half: the rows swap their data nets, and the lone finger comes first
-    set right {}
-    if {$lone} {
-        lappend right {data {}} {pad {net A1 bar upper}} {select {net S_N}}
-        if {$pairs > 0} {lappend right {xn {}}}
-    }
-    for {set pair 0} {$pair < $pairs} {incr pair} {
-        if {$pair > 0} {lappend right {xn {}}}
-        lappend right {*}[csmux::pair S_N A1 A0]
-    }
-
-    # join the halves: shared XN contact, rail under the A0 pad, or a break
-    if {!$lone} {
-        set junction {{xn {}}}
-    } elseif {$pairs == 0} {
-        set junction {{zrail {}}}
-    } else {
-        set junction {{rail {}} {break {}} {rail {}}}
-    }
-    return [list {edge {}} {*}$left {*}$junction {*}$right {edge {}}]
-}
-
-# Two fingers about a rail.  The upper bar takes the left pad in both halves,
-# so that the A0 pads stay outside the A1 lane.
-proc csmux::pair {select upper lower} {
-    list [list select [list net $select]] [list pad [list net $upper bar upper]] \
-        {data {}} {rail {}} {data {}} [list pad [list net $lower bar lower]] \
-        [list select [list net $select]]
-}
-
-# centre spacing of two neighbouring columns
-proc csmux::spacing {left right} {
-    variable contact_to_gate
-    variable pad_to_pad
-    variable pad_to_gate
-    variable contact_to_end
-    variable break_half
-    switch -- "$left $right" {
-        "edge select" - "select edge" - "select xn" - "xn select" -
-        "data rail" - "rail data" {return $contact_to_gate}
-        "select pad" - "pad select" {return $pad_to_pad}
-        "pad data" - "data pad" - "data zrail" - "zrail data" {return $pad_to_gate}
-        "rail break" - "break rail" {return [expr {$contact_to_end + $break_half}]}
-    }
-    error "csmux: no spacing for $left next to $right"
-}
-
-# place the columns; returns them with x added, and the least cell width
-proc csmux::place {fingers} {
-    variable end_contact
-    variable edge_to_select
-    variable riser_out
-    variable half_metal
-
-    set placed {}
-    set previous ""
-    foreach item [csmux::sequence $fingers] {
-        lassign $item kind attributes
-        if {$previous eq ""} {
-            set x $end_contact
-        } elseif {$previous eq "edge"} {
-            set x [expr {max($x + [csmux::spacing edge $kind], $edge_to_select)}]
-        } else {
-            set x [expr {$x + [csmux::spacing $previous $kind]}]
-        }
-        dict set attributes x $x
-        lappend placed [list $kind $attributes]
-        set previous $kind
-    }
-
-    # keep the right riser as clear of the last select as the left one
-    set last_select [dict get [lindex $placed end-1 1] x]
-    set width [expr {$last_select + $half_metal + $frame::metal1_space + $riser_out}]
-    return [list $placed $width]
-}
-
-# sites that a finger count needs
-proc csmux::sites {fingers} {
-    lassign [csmux::place $fingers] placed width
-    expr {int(ceil($width / $frame::site_width - 1e-9))}
-}
-
-# x of a column
-proc csmux::x {columns index} {
-    dict get [lindex $columns $index 1] x
 }
 
 # append a rectangle, optionally with its net, to a list in the caller
@@ -196,22 +95,74 @@ proc csmux::add {listname x0 y0 x1 y1 args} {
     lappend shapes [list $x0 $y0 $x1 $y1 {*}$args]
 }
 
-# diffusion strips, cut at a break
-proc csmux::strips {columns} {
-    variable contact_to_end
-    set strips {}
-    set start [expr {[csmux::x $columns 0] - $contact_to_end}]
-    set last [expr {[llength $columns] - 1}]
-    for {set index 1} {$index <= $last} {incr index} {
-        set kind [lindex $columns $index 0]
-        if {$kind ni {break edge}} continue
-        set stop_column [expr {$kind eq "break" ? $index - 1 : $index}]
-        lappend strips [list $start [expr {[csmux::x $columns $stop_column] + $contact_to_end}]]
-        if {$kind eq "break"} {
-            set start [expr {[csmux::x $columns [expr {$index + 1}]] - $contact_to_end}]
-        }
+# x of every column and of the metal that rises between them, in um, with the
+# middle break widened by extra; least is the width that the row needs
+proc csmux::place {extra} {
+    foreach var [info vars ::csmux::*] {
+        variable [namespace tail $var]
     }
-    return $strips
+    set space $frame::metal1_space
+    set wide $frame::metal1_width
+
+    # left end: poly column beside the strip, rail contact, first data gate
+    set outer $edge_to_pad
+    set rail1 [expr {$outer + $pad_to_active + $contact_to_end}]
+    set data1 [expr {$rail1 + $contact_to_gate}]
+
+    # S half: the select contact clears the first data gate, XN rises beside it
+    set select1 [expr {$data1 + $gate_pitch}]
+    set xn1 [expr {$select1 + $contact_to_gate}]
+    set select2 [expr {$xn1 + $contact_to_gate}]
+    set data2 [expr {$select2 + $gate_pitch}]
+    set select_cut [expr {$data1 + $pad_clear}]
+    set strap1 [expr {$select_cut + $strap_half + $space + $half_metal}]
+    set rise1 [expr {$strap1 + $wide + $space}]
+    set rail2 [expr {max($data2 + $contact_to_gate, $rise1 + $half_metal + $space + $strap_half)}]
+
+    # middle: an A1 contact either side of the A0 line in the break
+    set pad1 [expr {$data2 + $pad_clear}]
+    set rail_offset [expr {$rail2 - $data2}]
+    set line [expr {max($pad1 + $pad_clear, $rail2 + $contact_to_end + $pad_to_active)}]
+    set data3 [expr {$line + max(2 * $pad_clear, $rail_offset + $contact_to_end + $pad_to_active) + $extra}]
+    set pad2 [expr {$data3 - $pad_clear}]
+    set rail3 [expr {$data3 - $rail_offset}]
+
+    # S_N half, the mirror of the S half
+    set select3 [expr {$data3 + $gate_pitch}]
+    set xn2 [expr {$select3 + $contact_to_gate}]
+    set select4 [expr {$xn2 + $contact_to_gate}]
+    set data4 [expr {$select4 + $gate_pitch}]
+    set select_bar_cut [expr {$data4 - $pad_clear}]
+    set strap2 [expr {$select_bar_cut - ($strap1 - $select_cut)}]
+    set rise2 [expr {$strap2 - ($rise1 - $strap1)}]
+
+    # right end: rail contact, then the A1 and the A0 poly column
+    set rail4 [expr {$data4 + $contact_to_gate}]
+    set a1_column [expr {$rail4 + $contact_to_end + $pad_to_active}]
+    set a0_column [expr {$a1_column + $pad_clear}]
+    set least [expr {$a0_column + $edge_to_pad}]
+
+    # A1 descends between a rail strap and an XN contact of the NMOS row
+    set descent1 [expr {$rail1 + $strap_half + $space + $half_metal}]
+    set descent2 [expr {$xn2 + $strap_half + $space + $half_metal}]
+    if {$descent1 + $half_metal + $space > $xn1 - $strap_half + 1e-9
+        || $descent2 + $half_metal + $space > $rail4 - $strap_half + 1e-9} {
+        error "csmux: no room for A1 beside the XN contacts"
+    }
+
+    set columns {}
+    foreach name {outer rail1 data1 select1 xn1 select2 data2 select_cut strap1 rise1 rail2
+                  pad1 line pad2 rail3 data3 select3 xn2 select4 data4 select_bar_cut strap2 rise2
+                  rail4 a1_column a0_column descent1 descent2 least} {
+        dict set columns $name [set $name]
+    }
+    return $columns
+}
+
+# sites that a finger count needs
+proc csmux::sites {fingers} {
+    csmux::check_fingers $fingers
+    expr {int(ceil([dict get [csmux::place 0] least] / $frame::site_width - 1e-9))}
 }
 
 # every shape of the cell in um: diffusion, poly, cuts, metal1 with nets, the
@@ -220,160 +171,160 @@ proc csmux::plan {fingers sites} {
     foreach var [info vars ::csmux::*] {
         variable [namespace tail $var]
     }
-    lassign [csmux::place $fingers] columns least
+    csmux::check_fingers $fingers
+    if {![string is integer -strict $sites]} {
+        error "csmux: site count \"$sites\" is no whole number"
+    }
     set width [expr {$sites * $frame::site_width}]
+    set least [dict get [csmux::place 0] least]
     if {$least > $width + 1e-9} {
         error "csmux: $fingers fingers a branch need [csmux::sites $fingers] sites, not $sites"
     }
+
+    # Widen the break until the S_N pin can start at its contact, as far as
+    # the sites allow, because a pin off the contact lengthens S_N.
+    set start [expr {[dict get [csmux::place 0] select_bar_cut] - $strap_half + $pin_half_width}]
+    set track [expr {int(ceil(($start - $frame::vtrack_first) / $frame::vtrack_pitch - 1e-9))}]
+    set extra [expr {min([frame::vtrack $track] - $start, $width - $least)}]
+    set columns [csmux::place $extra]
+    dict with columns {}
+
     set cut $frame::cut
-    set endcap $frame::metal1_endcap
     set wide $frame::metal1_width
-    set last [expr {[llength $columns] - 1}]
-    set lower_top [expr {$lower_bar + $frame::gate_length}]
-    set upper_top [expr {$upper_bar + $frame::gate_length}]
-    set nbottom [expr {[lindex $ncuts 0] - $endcap}]
-    set ntop [expr {[lindex $ncuts end] + $cut}]
-    set pbottom [expr {[lindex $end_pcuts 0] - $endcap}]
-    set ptop [expr {$vdd_cut + $cut + $endcap}]
+    set top_end [expr {$top_bar + $frame::gate_length}]
+    set a0_y [expr {$a0_lane + $half_metal}]
+    set a1_y [expr {$a1_over + $half_cut}]
     set diffusion {}
     set poly {}
     set cuts {}
     set metal {}
-    set risers {}
 
     # rails
     set rail [expr {$frame::rail_width / 2.0}]
     set rails [list [list 0 -$rail $width $rail VSS] \
         [list 0 [expr {$frame::height - $rail}] $width [expr {$frame::height + $rail}] VDD]]
 
-    # diffusion
-    foreach strip [csmux::strips $columns] {
-        lassign $strip x0 x1
+    # diffusion: a strip a half, broken in the middle for the A0 line
+    foreach {x0 x1} [list [expr {$rail1 - $contact_to_end}] [expr {$rail2 + $contact_to_end}] \
+                         [expr {$rail3 - $contact_to_end}] [expr {$rail4 + $contact_to_end}]] {
         lappend diffusion [list ndiff $x0 $frame::ndiff_bottom $x1 $frame::ndiff_top]
         lappend diffusion [list pdiff $x0 $frame::pdiff_bottom $x1 $frame::pdiff_top]
     }
 
-    for {set index 0} {$index <= $last} {incr index} {
-        lassign [lindex $columns $index] kind attributes
-        set x [dict get $attributes x]
-
-        # diffusion contacts and their straps
-        switch $kind {
-            edge {
-                foreach y $ncuts {lappend cuts [list ndc $x [expr {$y + $half_cut}]]}
-                foreach y $end_pcuts {lappend cuts [list pdc $x [expr {$y + $half_cut}]]}
-                if {$index == 0} {
-                    set riser $riser_in
-                    csmux::add metal $riser_in $nbottom [expr {$x + $strap_half}] $ntop XN
-                    csmux::add metal $riser_in $pbottom [expr {$x + $half_cut}] $ptop XN
-                } else {
-                    set riser [expr {$width - $riser_out}]
-                    csmux::add metal [expr {$x - $strap_half}] $nbottom [expr {$width - $riser_in}] $ntop XN
-                    csmux::add metal [expr {$x - $half_cut}] $pbottom [expr {$width - $riser_in}] $ptop XN
-                }
-                csmux::add metal $riser $nbottom [expr {$riser + $wide}] $ptop XN
-            }
-            xn {
-                foreach y $ncuts {lappend cuts [list ndc $x [expr {$y + $half_cut}]]}
-                foreach y $inner_pcuts {lappend cuts [list pdc $x [expr {$y + $half_cut}]]}
-                csmux::add metal [expr {$x - $half_cut}] $nbottom [expr {$x + $half_cut}] $ntop XN
-                csmux::add metal [expr {$x - $half_cut}] $xn_high_lane [expr {$x + $half_cut}] $ptop XN
-            }
-            rail - zrail {
-                lappend cuts [list ndc $x [expr {$vss_cut + $half_cut}]] [list pdc $x [expr {$vdd_cut + $half_cut}]]
-                csmux::add metal [expr {$x - $strap_half}] 0 [expr {$x + $strap_half}] [expr {$vss_cut + $cut}] VSS
-                csmux::add metal [expr {$x - $strap_half}] $vdd_cut [expr {$x + $strap_half}] $frame::height VDD
-            }
-        }
-
-        # gates
-        switch $kind {
-            select {
-                csmux::add poly [expr {$x - $half_gate}] $gate_bottom [expr {$x + $half_gate}] $gate_top
-            }
-            data {
-                csmux::add poly [expr {$x - $half_gate}] $gate_bottom [expr {$x + $half_gate}] $lower_top
-                csmux::add poly [expr {$x - $half_gate}] $upper_bar [expr {$x + $half_gate}] $gate_top
-            }
-        }
-
-        # poly contacts: selects and the lone fingers' A0 down, data pads up
-        if {$kind in {select pad zrail}} {
-            csmux::add poly [expr {$x - $pad_half}] [expr {$pad_y - $pad_half}] \
-                [expr {$x + $pad_half}] [expr {$pad_y + $pad_half}]
-            lappend cuts [list pc $x $pad_y]
-            set net [expr {$kind eq "zrail" ? "A0" : [dict get $attributes net]}]
-            if {$kind eq "pad"} {
-                set lane [expr {$net eq "A1" ? $a1_lane : $a0_lane}]
-                csmux::add metal [expr {$x - $half_metal}] $pad_low [expr {$x + $half_metal}] \
-                    [expr {$lane + $wide}] $net
-            } else {
-                csmux::add metal [expr {$x - $half_metal}] $select_lane [expr {$x + $half_metal}] \
-                    $pad_high $net
-            }
-            dict lappend risers $net $x
-        }
-
-        # bars from a data pad across its data columns
-        if {$kind eq "pad"} {
-            set step [expr {[lindex $columns [expr {$index + 1}] 0] eq "data" ? 1 : -1}]
-            set far $index
-            for {set next [expr {$index + $step}]} \
-                {[lindex $columns $next 0] in {data rail}} {incr next $step} {
-                if {[lindex $columns $next 0] eq "data"} {set far $next}
-            }
-            set end [expr {[csmux::x $columns $far] + $step * $half_gate}]
-            set bottom [expr {[dict get $attributes bar] eq "upper" ? $upper_bar : $lower_bar}]
-            csmux::add poly [expr {min($x, $end)}] $bottom [expr {max($x, $end)}] \
-                [expr {$bottom + $frame::gate_length}]
-        }
-
-        # junction of lone fingers: A0 from the upper left to the lower right bar
-        if {$kind in {zrail break}} {
-            set reach [expr {$kind eq "break" ? 2 : 1}]
-            set left [expr {[csmux::x $columns [expr {$index - $reach}]] - $half_gate}]
-            set right [expr {[csmux::x $columns [expr {$index + $reach}]] + $half_gate}]
-            set middle [expr {$kind eq "break" ? $half_gate : 0}]
-            csmux::add poly $left $upper_bar [expr {$x + $middle}] $upper_top
-            csmux::add poly [expr {$x - $middle}] $lower_bar $right $lower_top
-        }
-
-        # At a break A0 rises in poly across the A1 lane to a contact on its
-        # own lane, because a metal riser there would cut the A1 lane.
-        if {$kind eq "break"} {
-            csmux::add poly [expr {$x - $half_gate}] $lower_bar [expr {$x + $half_gate}] $jumper_y
-            csmux::add poly [expr {$x - $pad_half}] [expr {$jumper_y - $pad_half}] \
-                [expr {$x + $pad_half}] [expr {$jumper_y + $pad_half}]
-            lappend cuts [list pc $x $jumper_y]
-            dict lappend risers A0 $x
-        }
+    # rail contacts and their straps
+    foreach x [list $rail1 $rail2 $rail3 $rail4] {
+        lappend cuts [list ndc $x [expr {$vss_cut + $half_cut}]] [list pdc $x [expr {$vdd_cut + $half_cut}]]
+        csmux::add metal [expr {$x - $strap_half}] 0 [expr {$x + $strap_half}] [expr {$vss_cut + $cut}] VSS
+        csmux::add metal [expr {$x - $strap_half}] $vdd_cut [expr {$x + $strap_half}] $frame::height VDD
     }
 
-    # signal lanes; the S lane runs on under the tracks of the S pin
-    set pin_reach [expr {[frame::vtrack 2] + $frame::via1 / 2.0 + $frame::via1_enclosure}]
-    foreach {net bottom} [list S $select_lane S_N $select_lane A1 $a1_lane A0 $a0_lane] {
-        set xs [dict get $risers $net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $half_metal}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $half_metal}]
-        if {$net eq "S"} {set x1 [expr {max($x1, $pin_reach)}]}
-        if {$x1 - $x0 > $wide + 1e-9} {
-            csmux::add metal $x0 $bottom $x1 [expr {$bottom + $wide}] $net
+    # select columns, each pair joined round its contact in the gap
+    foreach {first second cut_x} [list $select1 $select2 $select_cut $select3 $select4 $select_bar_cut] {
+        foreach x [list $first $second] {
+            csmux::add poly [expr {$x - $half_gate}] $gate_bottom [expr {$x + $half_gate}] $gate_top
+        }
+        csmux::add poly [expr {$first - $half_gate}] [expr {$high_pad - $pad_half}] \
+            [expr {$second + $half_gate}] [expr {$high_pad + $pad_half}]
+        lappend cuts [list pc $cut_x $high_pad]
+    }
+    foreach {net x} [list S $select_cut S_N $select_bar_cut] {
+        csmux::add metal [expr {$x - $strap_half}] [expr {$high_pad - $half_cut}] \
+            [expr {$x + $strap_half}] [expr {$high_pad + $half_cut}] $net
+    }
+
+    # data pieces: each ends in the gap, or runs on in a bar to a contact
+    foreach x [list $data1 $data2 $data4] {
+        csmux::add poly [expr {$x - $half_gate}] $pgate_end [expr {$x + $half_gate}] $top_end
+    }
+    foreach x [list $data1 $data3 $data4] {
+        csmux::add poly [expr {$x - $half_gate}] $bottom_bar [expr {$x + $half_gate}] $ngate_end
+    }
+    csmux::add poly [expr {$data2 - $half_gate}] $gate_bottom [expr {$data2 + $half_gate}] \
+        [expr {$lower_bar + $frame::gate_length}]
+    csmux::add poly [expr {$data3 - $half_gate}] $upper_bar [expr {$data3 + $half_gate}] $gate_top
+
+    # bars over the PMOS row and under the NMOS row
+    foreach {x0 x1} [list $outer $data1 $data2 $line $data4 $a1_column] {
+        csmux::add poly [expr {$x0 - $half_gate}] $top_bar [expr {$x1 + $half_gate}] $top_end
+    }
+    foreach {x0 x1} [list $outer $data1 $line $data3 $data4 $a0_column] {
+        csmux::add poly [expr {$x0 - $half_gate}] $bottom_bar [expr {$x1 + $half_gate}] \
+            [expr {$bottom_bar + $frame::gate_length}]
+    }
+
+    # bars in the gap to the A1 contacts of the middle; the second contact's
+    # pad reaches up to its bar
+    csmux::add poly [expr {$data2 - $half_gate}] $lower_bar [expr {$pad1 + $pad_half}] \
+        [expr {$lower_bar + $frame::gate_length}]
+    csmux::add poly [expr {$pad2 - $pad_half}] $upper_bar [expr {$data3 + $half_gate}] \
+        [expr {$upper_bar + $frame::gate_length}]
+    csmux::add poly [expr {$pad1 - $pad_half}] [expr {$low_pad - $pad_half}] \
+        [expr {$pad1 + $pad_half}] [expr {$low_pad + $pad_half}]
+    csmux::add poly [expr {$pad2 - $pad_half}] [expr {$low_pad - $pad_half}] \
+        [expr {$pad2 + $pad_half}] [expr {$upper_bar + $frame::gate_length}]
+    lappend cuts [list pc $pad1 $low_pad] [list pc $pad2 $low_pad]
+
+    # poly columns beyond the strips, each up or down to its contact
+    foreach {x net from} [list $outer A0 top $outer A1 bottom $line A0 both \
+                             $a1_column A1 top $a0_column A0 bottom] {
+        set y [expr {$net eq "A0" ? $a0_y : $a1_y}]
+        set bottom [expr {$from eq "top" ? $y : $bottom_bar}]
+        set top [expr {$from eq "bottom" ? $y : $top_end}]
+        csmux::add poly [expr {$x - $half_gate}] $bottom [expr {$x + $half_gate}] $top
+        csmux::add poly [expr {$x - $pad_half}] [expr {$y - $pad_half}] \
+            [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+        lappend cuts [list pc $x $y]
+    }
+
+    # XN: contacts, a strap a half, the link in the gap
+    set xn_ntop [expr {$xn_ncut + $cut}]
+    set xn_ptop [expr {$xn_pcut + $cut}]
+    foreach x [list $xn1 $xn2] {
+        lappend cuts [list ndc $x [expr {$xn_ncut + $half_cut}]] [list pdc $x [expr {$xn_pcut + $half_cut}]]
+    }
+    foreach {x0 x1} [list [expr {$xn1 - $strap_half}] [expr {$strap1 + $half_metal}] \
+                         [expr {$strap2 - $half_metal}] [expr {$xn2 + $strap_half}]] {
+        csmux::add metal $x0 $xn_ncut $x1 $xn_ntop XN
+        csmux::add metal $x0 $xn_pcut $x1 $xn_ptop XN
+    }
+    foreach x [list $strap1 $strap2] {
+        csmux::add metal [expr {$x - $half_metal}] $xn_ncut [expr {$x + $half_metal}] $xn_ptop XN
+    }
+    csmux::add metal [expr {$strap1 - $half_metal}] $xn_link [expr {$strap2 + $half_metal}] \
+        [expr {$xn_link + $wide}] XN
+
+    # A1: over the VSS straps at the row ends and across the middle, under the
+    # XN contacts in the halves, up to its contacts in the gap
+    set over_top [expr {$a1_over + $wide}]
+    csmux::add metal [expr {$outer - $strap_half}] $a1_over [expr {$descent1 + $half_metal}] $over_top A1
+    csmux::add metal [expr {$rise1 - $half_metal}] $a1_over [expr {$rise2 + $half_metal}] $over_top A1
+    csmux::add metal [expr {$descent2 - $half_metal}] $a1_over [expr {$a1_column + $strap_half}] $over_top A1
+    foreach {x0 x1} [list $descent1 $rise1 $rise2 $descent2] {
+        csmux::add metal [expr {$x0 - $half_metal}] $a1_under [expr {$x1 + $half_metal}] \
+            [expr {$a1_under + $wide}] A1
+        foreach x [list $x0 $x1] {
+            csmux::add metal [expr {$x - $half_metal}] $a1_under [expr {$x + $half_metal}] $over_top A1
         }
     }
-
-    # XN lanes: the PMOS one spans the cell, the NMOS one takes the inner XN
-    # contacts to the right edge and leaves room for the S pin at the left
-    csmux::add metal $riser_in $xn_high_lane [expr {$width - $riser_in}] [expr {$xn_high_lane + $wide}] XN
-    set inner [lsearch -all -index 0 $columns xn]
-    if {[llength $inner] > 0} {
-        set x0 [expr {[csmux::x $columns [lindex $inner 0]] - $strap_half}]
-        csmux::add metal $x0 $xn_low_lane [expr {$width - $riser_in}] [expr {$xn_low_lane + $wide}] XN
+    foreach x [list $pad1 $pad2] {
+        csmux::add metal [expr {$x - $half_metal}] $a1_over [expr {$x + $half_metal}] \
+            [expr {$low_pad + $half_cut}] A1
+        csmux::add metal [expr {$x - $strap_half}] [expr {$low_pad - $half_cut}] \
+            [expr {$x + $strap_half}] [expr {$low_pad + $half_cut}] A1
     }
 
-    set anchors [dict create XN $width S_N [lindex [dict get $risers S_N] end]]
-    foreach net {S A0 A1} {dict set anchors $net [lindex [dict get $risers $net] 0]}
-    dict create width $width diffusion $diffusion poly $poly cuts $cuts metal $metal \
-        rails $rails anchors $anchors
+    # Fill the lane between the contacts up to the pin track, because a pin
+    # there would leave a notch beside each riser.
+    csmux::add metal [expr {$pad1 - $half_metal}] $a1_over [expr {$pad2 + $half_metal}] \
+        [expr {[frame::htrack $a1_track] + $pin_half_length}] A1
+
+    # A0 under the VDD straps across the cell
+    csmux::add metal [expr {$outer - $strap_half}] $a0_lane [expr {$a0_column + $strap_half}] \
+        [expr {$a0_lane + $wide}] A0
+
+    set anchors [dict create XN $strap1 S $select_cut A0 $a0_column A1 $line S_N $select_bar_cut]
+    dict create width $width columns $columns diffusion $diffusion poly $poly cuts $cuts \
+        metal $metal rails $rails anchors $anchors
 }
 
 # separation of two rectangles {x0 y0 x1 y1 ...} along x and y, 0 on overlap
@@ -397,7 +348,7 @@ proc csmux::touching {a b} {
 # metal of the net, and none may come nearer than the metal1 spacing to
 # another net, in x or y, or into the margin at a side edge.
 proc csmux::clear {net shapes metal width} {
-    variable riser_in
+    variable margin
     set space $frame::metal1_space
     set joined 0
     foreach shape $shapes {
@@ -406,7 +357,7 @@ proc csmux::clear {net shapes metal width} {
             if {![string is double -strict $value]} {error "csmux: bad shape \"$shape\""}
         }
         lassign $shape x0 y0 x1 y1
-        if {$x0 < $riser_in - 1e-9 || $x1 > $width - $riser_in + 1e-9} {return 0}
+        if {$x0 < $margin - 1e-9 || $x1 > $width - $margin + 1e-9} {return 0}
         foreach other $metal {
             set touch [csmux::touching $shape $other]
             if {[lindex $other 4] eq $net} {
@@ -499,7 +450,7 @@ proc csmux::draw {name sites fingers} {
     set plan [csmux::plan $fingers $sites]
     set width [dict get $plan width]
 
-    # pins, XN first at the right edge
+    # pins, XN first
     set metal [concat [dict get $plan rails] [dict get $plan metal]]
     set pins {}
     foreach net {XN S A0 A1 S_N} {
