@@ -67,6 +67,22 @@ test csmux-columns-3 {a wider cell widens the break no further} -body {
     format %.3f [expr {[dict get $wide data3] - [dict get $narrow data3]}]
 } -result {0.000}
 
+test csmux-room-1 {A1 fits beside the XN contacts with the select gates 40 nm nearer} -body {
+    set saved $csmux::gate_pitch
+    set csmux::gate_pitch [expr {$saved - 0.04}]
+    dict exists [csmux::place 0] descent2
+} -cleanup {
+    set csmux::gate_pitch $saved
+} -result 1
+
+test csmux-room-2 {A1 has no room with the select gates 45 nm nearer} -body {
+    set saved $csmux::gate_pitch
+    set csmux::gate_pitch [expr {$saved - 0.045}]
+    csmux::place 0
+} -cleanup {
+    set csmux::gate_pitch $saved
+} -returnCodes error -result {csmux: no room for A1 beside the XN contacts}
+
 test csmux-clear-1 {another net exactly the metal1 spacing away} -body {
     lassign [csmux_beside 0.18] shape other
     csmux::clear B [list [lrange $shape 0 3]] [list [list 0 1.0 0.5 1.16 B] [lreplace $other 4 4 C]] 4.0
@@ -120,7 +136,7 @@ test csmux-pin-1 {pins of jms_csmux_2} -body {
         lappend found $net [lmap point $points {lmap value $point {format %.2f $value}}]
     }
     set found
-} -result {XN {{1.68 1.47} {1.68 1.89}} S {{0.72 1.89} {1.20 1.89}} A0 {{5.52 2.73} {6.00 2.73}} A1 {{2.64 1.05} {3.12 1.05}} S_N {{4.56 1.89} {5.04 1.89}}}
+} -result {XN {{1.68 1.89} {1.68 2.31}} S {{0.72 1.89} {1.20 1.89}} A0 {{5.52 2.73} {6.00 2.73}} A1 {{2.64 1.05} {3.12 1.05}} S_N {{4.56 1.89} {5.04 1.89}}}
 
 test csmux-pin-2 {no clear place for a pin fails} -body {
     csmux::place_pin B {{h 2}} 1.0 {{0.0 0.0 4.0 3.78 C}} 4.0

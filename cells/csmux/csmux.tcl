@@ -8,8 +8,9 @@
 # poly, under the NMOS row or over the PMOS row, to a contact beside the strip.
 # The middle break holds the A0 line, which joins the data pieces that face it.
 # XN rises once a half, on a strap just clear of the select contact, and its
-# halves meet in the gap.  A1 runs under the XN contacts of the NMOS row and
-# A0 over those of the PMOS row, each as far from XN as the rail straps allow.
+# halves meet at the foot of the PMOS row.  A1 runs under the XN contacts of
+# the NMOS row and A0 along the VDD rail, each as far from XN as the rail
+# straps allow.
 namespace eval csmux {
     # The halves pair their fingers about XN, so the row draws two a branch.
     variable finger_count 2
@@ -36,7 +37,7 @@ namespace eval csmux {
     # pin tracks
     variable a1_track 2
     variable select_track 4
-    variable xn_tracks {3 4}
+    variable xn_tracks {4 5}
     variable a0_track 6
 
     # diffusion cut rows, bottom edges in um; XN in the PMOS row stays clear
@@ -61,11 +62,16 @@ namespace eval csmux {
     variable high_pad [expr {$frame::pdiff_bottom - $frame::cut_to_active_on_poly - $half_cut}]
 
     # metal1 lanes, bottom edges in um: A1 under the XN contacts of the NMOS
-    # row and over the VSS straps elsewhere, XN in the gap above the A1
-    # contacts, A0 under the VDD straps
+    # row and over the VSS straps elsewhere, A0 under the VDD straps and along
+    # the VDD rail between them
     variable a1_under [expr {$frame::rail_width / 2.0 + $frame::metal1_wide_space}]
     variable a1_over [expr {$vss_cut + $frame::cut + $frame::metal1_space}]
-    variable xn_link [expr {$low_pad + $half_cut + $frame::metal1_space}]
+    variable a0_high [expr {$frame::height - $frame::rail_width / 2.0 - $frame::metal1_wide_space \
+        - $frame::metal1_width}]
+
+    # XN crosses the middle at the foot of the PMOS row, clear of the A1 bars
+    # in the gap, where its coupling to A0 and A1 together was least.
+    variable xn_link [expr {max($frame::pdiff_bottom, $low_pad + $half_cut + $frame::metal1_space)}]
     variable a0_lane [expr {$vdd_cut - $frame::metal1_space - $frame::metal1_width}]
 
     # pin shapes to try in turn, by horizontal track: h takes two vertical
@@ -142,6 +148,13 @@ proc csmux::place {extra} {
     set a0_column [expr {$a1_column + $pad_clear}]
     set least [expr {$a0_column + $edge_to_pad}]
 
+    # A0 rises over the halves, between the VDD straps
+    set beside [expr {$strap_half + $space + $half_metal}]
+    set up1 [expr {$rail1 + $beside}]
+    set down1 [expr {$rail2 - $beside}]
+    set up2 [expr {$rail3 + $beside}]
+    set down2 [expr {$rail4 - $beside}]
+
     # A1 descends between a rail strap and an XN contact of the NMOS row
     set descent1 [expr {$rail1 + $strap_half + $space + $half_metal}]
     set descent2 [expr {$xn2 + $strap_half + $space + $half_metal}]
@@ -153,7 +166,7 @@ proc csmux::place {extra} {
     set columns {}
     foreach name {outer rail1 data1 select1 xn1 select2 data2 select_cut strap1 rise1 rail2
                   pad1 line pad2 rail3 data3 select3 xn2 select4 data4 select_bar_cut strap2 rise2
-                  rail4 a1_column a0_column descent1 descent2 least} {
+                  rail4 a1_column a0_column up1 down1 up2 down2 descent1 descent2 least} {
         dict set columns $name [set $name]
     }
     return $columns
@@ -318,9 +331,18 @@ proc csmux::plan {fingers sites} {
     csmux::add metal [expr {$pad1 - $half_metal}] $a1_over [expr {$pad2 + $half_metal}] \
         [expr {[frame::htrack $a1_track] + $pin_half_length}] A1
 
-    # A0 under the VDD straps across the cell
-    csmux::add metal [expr {$outer - $strap_half}] $a0_lane [expr {$a0_column + $strap_half}] \
-        [expr {$a0_lane + $wide}] A0
+    # A0 under the VDD straps and over the halves, away from XN
+    set a0_top [expr {$a0_lane + $wide}]
+    set high_top [expr {$a0_high + $wide}]
+    foreach {x0 x1} [list [expr {$outer - $strap_half}] $up1 $down1 $up2 $down2 [expr {$a0_column + $strap_half}]] {
+        csmux::add metal $x0 $a0_lane $x1 $a0_top A0
+    }
+    foreach {x0 x1} [list $up1 $down1 $up2 $down2] {
+        csmux::add metal [expr {$x0 - $half_metal}] $a0_high [expr {$x1 + $half_metal}] $high_top A0
+        foreach x [list $x0 $x1] {
+            csmux::add metal [expr {$x - $half_metal}] $a0_lane [expr {$x + $half_metal}] $high_top A0
+        }
+    }
 
     set anchors [dict create XN $strap1 S $select_cut A0 $a0_column A1 $line S_N $select_bar_cut]
     dict create width $width columns $columns diffusion $diffusion poly $poly cuts $cuts \
