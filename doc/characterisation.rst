@@ -31,7 +31,7 @@ is compared with: 0.3 pF for jms_mux2_1 and jms_csmux_2 (sg13g2_mux2_1), and
 0.6 pF for jms_mux2_2 (sg13g2_mux2_2). Each output branch of jms_csmux_2 is
 two fingers of a two-high stack, which drives about as strongly as the single
 output inverter of jms_mux2_1. At 0.3 pF its slowest output transition is
-1.89 ns (slow corner), within the input transition index, while the slope of
+1.87 ns (slow corner), within the input transition index, while the slope of
 its table would take it well past 2.507 ns at 0.6 pF. The input is a straight
 ramp. Delays are taken at 50% and transitions between 20% and 80%
 of the supply, as in the kit's Liberty.
@@ -96,6 +96,13 @@ Internal energy         supply energy over each edge's window, less the DC
                         and, for a rising output, the supply voltage times
                         the charge that the load took within the window
 ======================  ====================================================
+
+The fall_power of the data arcs of jms_csmux_2 is negative at every corner,
+down to -3.8 fJ at the fast corner. A rising A0 or A1 pushes charge into VDD
+through the gates of its PMOS data devices and through its own wiring to the
+VDD rail, while the falling XN draws little from VDD, because the layout
+keeps the P junctions of XN and of the PMOS inner nodes, and the coupling
+from XN to VDD, as small as it can. The select arcs stay positive.
 
 tests/second_check.test takes one value of each again with a deck of its own,
 measured by ngspice's ``.meas``, and compares it with the typical Liberty. It

@@ -289,7 +289,7 @@ proc csmux::plan {fingers sites} {
         lappend cuts [list pc $x $y]
     }
 
-    # XN: contacts, a strap a half, the link in the gap
+    # XN: contacts, a strap a half, the link at the foot of the PMOS row
     set xn_ntop [expr {$xn_ncut + $cut}]
     set xn_ptop [expr {$xn_pcut + $cut}]
     foreach x [list $xn1 $xn2] {

@@ -56,14 +56,22 @@ numbers of frame/frame.tcl (rails, NWell, implant bands, tracks, pins and
 contacts), which hold every number of the slice frame once. The mux2 pair
 shares cells/mux2/mux2.tcl, which names its columns from left to right.
 
-jms_csmux_2 comes from cells/csmux/csmux.tcl, which draws one to three
-fingers a branch (8, 13 and 20 sites) and refuses other counts. It places
-its columns by the kit's spacings and puts each pin on the first clear track
-pair. Each data column carries A0 in one row and A1 in the other, so its
-poly splits in the gap, where all poly contacts share one row. S and S_N run
-over the NMOS row, A1 and A0 under the PMOS row, and XN along both rails and
-up both side edges. At three fingers the strips break at the centre, where
-A0 rises in poly past the A1 lane.
+jms_csmux_2 comes from cells/csmux/csmux.tcl, which draws two fingers a
+branch in 13 sites and refuses other counts. Each half of the row mirrors its
+two fingers about one shared XN contact, the S half on the left and the S_N
+half on the right, so both XN contact columns of a row are shared. The select
+gates run straight through both rows, one poly pitch from their data gates,
+which leaves every inner node at the least diffusion. Each data column
+therefore carries A0 in one row and A1 in the other. A data piece that can't
+reach a contact in the gap runs in poly under the NMOS row or over the PMOS
+row to a contact beside its strip, at a row end or in the break at the
+centre, where one poly line joins the A0 pieces of both halves. The select
+contact of each half sits in the gap beside XN, and the S and S_N pins are
+short stubs along the track through it. XN rises once a half on a strap next
+to that contact, and its halves meet at the foot of the PMOS row. A1 runs
+under the XN contacts of the NMOS row and A0 along the VDD rail, as far from
+XN as the rail straps allow, because the toggle rate of the carry-select
+column follows the capacitance on XN closely.
 
 The schematics, cells/NAME/NAME.cdl, are source netlists, never derived from
 the layout. `make` reads each one with frame/check_cdl.tcl and
