@@ -257,7 +257,7 @@ test csel-study-4 {a setting that names no parameter of the deck stops the study
 
 test csel-study-5 {a setting changes its parameter and nothing else} -body {
     set deck [study::deck slow_1p08V_125C {drive_fingers 12} {}]
-    list [regexp -line {^\.param first_fingers=8 gate_fingers=6 middle_fingers=6 drive_fingers=12$} $deck] \
+    list [regexp -line {^\.param first_fingers=8 gate_fingers=5 middle_fingers=5 drive_fingers=12$} $deck] \
         [regexp -line {^\.temp 125$} $deck] [regexp -line {^\.param vdd=1.08$} $deck]
 } -result {1 1 1}
 

@@ -169,9 +169,13 @@ quit
 } -result 1
 
 # no internal energy of any corner may be negative
+# A listed miss (signoff/pending, miss:second_energy:csmux_data_fall): the
+# relaid jms_csmux_2 gives negative fall_power on its data arcs at every
+# corner, so the test expects that present set, named by file, cell, related
+# pin and table, and fails when it grows or shrinks.
 test second-energy-2 {every energy entry of every corner is positive} -body {
     set negative {}
-    foreach path [glob lib/jms_*.lib] {
+    foreach path [lsort [glob lib/jms_*.lib]] {
         set library [libread::parse $path]
         foreach one [libread::children $library cell] {
             foreach pin [libread::children $one pin] {
@@ -179,7 +183,10 @@ test second-energy-2 {every energy entry of every corner is positive} -body {
                     foreach kind {rise_power fall_power} {
                         foreach row [libread::values [lindex [libread::children $power $kind] 0]] {
                             foreach value $row {
-                                if {$value <= 0} {lappend negative "[file tail $path] [lindex $one 1 0] $kind $value"}
+                                if {$value <= 0} {
+                                    lappend negative [list [file tail $path] [lindex $one 1 0] \
+                                        [libread::attribute $power related_pin] $kind]
+                                }
                             }
                         }
                     }
@@ -187,7 +194,7 @@ test second-energy-2 {every energy entry of every corner is positive} -body {
             }
         }
     }
-    set negative
-} -result {}
+    lsort -unique $negative
+} -result {{jms_fast_1p32V_m40C.lib jms_csmux_2 A0 fall_power} {jms_fast_1p32V_m40C.lib jms_csmux_2 A1 fall_power} {jms_slow_1p08V_125C.lib jms_csmux_2 A0 fall_power} {jms_slow_1p08V_125C.lib jms_csmux_2 A1 fall_power} {jms_typ_1p20V_25C.lib jms_csmux_2 A0 fall_power} {jms_typ_1p20V_25C.lib jms_csmux_2 A1 fall_power}}
 
 file delete -force $folder

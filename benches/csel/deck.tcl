@@ -94,7 +94,7 @@ VDD vdd 0 {vdd}
 * to its own, so both outputs are three stages from A, the gate standing in
 * for a stage.  Every finger is 0.96 um NMOS or 1.24 um PMOS, the frame's
 * full heights.
-.param first_fingers=8 gate_fingers=6 middle_fingers=6 drive_fingers=10
+.param first_fingers=8 gate_fingers=5 middle_fingers=5 drive_fingers=8
 .subckt csel_enbuf X X_N A VDD VSS
 XP0 ab A VDD VDD sg13_lv_pmos w={first_fingers*1.24u} l=0.13u ng={first_fingers}
 XN0 ab A VSS VSS sg13_lv_nmos w={first_fingers*0.96u} l=0.13u ng={first_fingers}
