@@ -503,9 +503,9 @@ Found while building the carry-select bench
 -------------------------------------------
 
 These came up while the csel bench and its sizing study were built, and each
-was shown by a run of the bench (doc/studies/csel_sizing.rst names the
-runs). Neither changes the architecture, so no review was held. The first is
-fixed in the bench, and the second stays open for jms_enbuf_8.
+was shown by runs of the bench (doc/studies/csel_sizing.rst names the runs).
+None changes the architecture, so no review was held. The first two are fixed
+in the bench and the cell, and the third stays open for jms_enbuf_8.
 
 .. list-table::
    :header-rows: 1
@@ -531,15 +531,27 @@ fixed in the bench, and the second stays open for jms_enbuf_8.
        which fails an undecided search
      - exists, every search of the study decided within seven transients
    * - 2
+     - The first layout of jms_csmux_2 left the column at 2.46 GHz and 1.07
+       times the kit at the slow corner, and at 1.00 at the fast corner,
+       against 2.62 GHz with the schematic. XN had 3.24 fF of wiring and two
+       unshared contact columns a row, and each inner node twice the minimum
+       diffusion.
+     - high
+     - The cell is relaid in the same 13 sites: each half mirrored about a
+       shared XN contact, inner nodes at the minimum poly spacing, 0.95 fF
+       of wiring on XN. The column reaches 2.88 GHz and 1.16 to 1.25 times
+       the kit with the same driver.
+     - The csel bench under ``signoff run``
+     - exists
+   * - 3
      - The candidate driver with which the library column meets
-       csel_toggle and csel_kit_ratio at every corner has 36 fingers, about
-       42 sites by the density of sg13g2_buf_8, against about 20 sites a
-       jms_enbuf_8 in the plan's row 8, which holds three. A driver of 26
-       fingers gives a ratio of 1.00 to 1.09.
+       csel_toggle at the slow corner needs 32 fingers or more (the deck
+       holds 34), about 40 sites by the density of sg13g2_buf_8, against
+       about 20 sites a jms_enbuf_8 in the plan's row 8, which holds three.
+       Drivers of 22 to 30 fingers miss csel_toggle.
      - high
      - None yet. jms_enbuf_8 must be drawn smaller than the candidate, or
        row 8 must hold fewer buffers or grow.
      - plan:review:enbuf_size, and the csel bench once jms_enbuf_8 replaces
        the candidate
      - open, listed in signoff/pending
-

@@ -26,12 +26,18 @@ test ngspice-probe-1 {the decks write what the good cases hold} -body {
         set channel [open [file join $folder $fresh]]
         set text [read $channel]
         close $channel
-        # ngspice prints its progress line only when a run takes long enough,
-        # which depends on the machine's load
-        regsub -all -line {^[^\n]*Reference value[^\n]*\n} $text {} text
         set channel [open $cases/$good]
-        lappend same [expr {$text eq [read $channel]}]
+        set expected [read $channel]
         close $channel
+        # The leakage log is compared on the lines the deck prints, because
+        # ngspice adds console lines of its own that depend on the machine's
+        # load (seen in two full test runs on a loaded machine).
+        if {[string match *leakage* $good]} {
+            set text [join [regexp -all -inline -line {^(?:i\(vdd_|leakage_sum|jms-leakage-end).*$} $text] \n]
+            set expected [join [regexp -all -inline -line {^(?:i\(vdd_|leakage_sum|jms-leakage-end).*$} $expected] \n]
+            if {[llength [split $expected \n]] < 4} {error "$good holds no currents, sum and end marker"}
+        }
+        lappend same [expr {$text eq $expected}]
     }
     file delete -force $folder
     set same

@@ -13,22 +13,48 @@ stand-ins and the search.
 jms_csmux_2 is two clocked inverters that share XN, with the select devices
 next to XN and the data devices at the rails, so an edge of S and S_N reaches
 XN through one stack. Every device is a finger of the frame's full height,
-0.96 um NMOS and 1.24 um PMOS.
+0.96 um NMOS and 1.24 um PMOS, and each branch has two fingers.
 
 The candidate driver, csel_enbuf, is the schematic that jms_enbuf_8 is meant
 to have. A first inverter makes A's complement. X takes it through an
 always-on transmission gate to an output inverter, and X_N through a middle
-inverter to its own, so both outputs are three stages from A.
+inverter to its own, so both outputs are three stages from A. The finger
+counts below are those of the first inverter, the transmission gate, the
+middle inverter and each output inverter.
+
+The result
+----------
+
+With the drawn cell and the candidate driver of 34 fingers (first 8, gate 5,
+middle 5, output 8), the column meets both binding rows at every corner
+(run csel_extr_d34 below):
+
+===============  ========  ========  =====
+Corner           Library   Kit       Ratio
+                 (GHz)     (GHz)
+===============  ========  ========  =====
+typ_1p20V_25C    4.478     3.708     1.208
+slow_1p08V_125C  2.949     2.306     1.279
+fast_1p32V_m40C  6.835     5.802     1.178
+===============  ========  ========  =====
+
+The stretch ratio of 1.4 is missed. The rows stay pending in any case,
+because the specification holds them on jms_slice8, and the driver and the
+loads are stand-ins until jms_enbuf_8 and jms_tinv_4 exist. Note that
+jms_tinv_4, at five fingers of the frame's full widths, will load each XN
+with about 1.5 times the gate of sg13g2_einvn_4, and no run here holds that
+load.
 
 How the figures were made
 -------------------------
 
 Every figure below comes from benches/csel/study.tcl, which runs the bench's
-deck with plain ngspice at the corner's models, supply and temperature. The
-deck is the one of commit 7702253, and the runs differ only in the settings
-that each table gives. Unless a table says otherwise, the kit's cells are the
-netlists that ``signoff extract`` writes (``-kit extracted``). The library's
-cell is one of three netlists:
+deck with plain ngspice at the corner's models, supply and temperature. Each
+run is named by its output folder under build/, with the commit whose deck
+and cell it ran and the options that differ from the defaults. Where a run
+sets the driver, its settings replace the deck's own. Unless a table says
+otherwise, the kit's cells are the netlists that ``signoff extract`` writes
+(``-kit extracted``). The library's cell is one of three netlists:
 
 =============  ==============================================================
 Netlist        What it holds
@@ -42,14 +68,15 @@ extracted      the drawn cell as ``signoff extract`` writes it, with its
                wiring capacitance and the junction areas of the layout
 =============  ==============================================================
 
-Each run is named by its output folder under build/ and the options that
-differ from the defaults of study.tcl.
+The search gives each rate as a bracket of 1% or less, and the tables give
+its passing end.
 
 Fingers of jms_csmux_2
 ----------------------
 
-Run csel_final (``-out build/csel_final``), study netlist, driver of 10
-output fingers (first 8, gate 6, middle 6):
+Run csel_final (commit 8581bd9, ``-variants`` m1, m2 and m3 with
+``csmux_fingers`` 1, 2 and 3), study netlist, driver of first 8, gate 6,
+middle 6 and output 10 fingers:
 
 =======  ===============  ========  ========  =====
 Fingers  Corner           Library   Kit       Ratio
@@ -67,95 +94,95 @@ Fingers  Corner           Library   Kit       Ratio
 =======  ===============  ========  ========  =====
 
 One finger a branch is far too weak for the load of sg13g2_einvn_4. Three
-fingers come close to the stretch ratio, but the csmux generator draws them in
-20 sites against the bit row's budget of 14, so the cell keeps two fingers
-(13 sites).
+fingers come close to the stretch ratio, but the first csmux generator drew
+them in 20 sites against the bit row's budget of 14, so the cell keeps two
+fingers (13 sites).
 
-The study netlist flatters the cell. The same column with the committed
-schematic (run csel_schematic, ``-library schematic``) and with the drawn
-cell (run csel_extracted, ``-library extracted``) gives:
+Layout
+------
 
-=========  ===============  ========  ========  =====
-Netlist    Corner           Library   Kit       Ratio
-                            (GHz)     (GHz)
-=========  ===============  ========  ========  =====
-schematic  typ_1p20V_25C    4.051     3.711     1.092
-schematic  slow_1p08V_125C  2.617     2.304     1.136
-schematic  fast_1p32V_m40C  6.187     5.812     1.064
-extracted  typ_1p20V_25C    3.794     3.712     1.022
-extracted  slow_1p08V_125C  2.455     2.303     1.066
-extracted  fast_1p32V_m40C  5.790     5.799     0.998
-=========  ===============  ========  ========  =====
+The same column (same driver) with the committed schematic and with the
+drawn cell, runs csel_schematic (``-library schematic``) and csel_extracted
+(``-library extracted``):
 
-From the study netlist to the schematic, each finger's inner node and XN
-drain take the junction of a lone device, which costs 11% at the slow corner.
-The layout costs another 6%. Its XN has three contact columns a row, two of
-them unshared, and its Metal1 runs along both rows and up both side edges
-(3.24 fF of wiring, 1.09 fF of it to A0). Its inner nodes are about twice the
-minimum diffusion, because the data gates' poly contacts sit between each data
-gate and its select gate. The sign-off run of the same commit printed the
-extracted figures to four digits, as the study did.
+======================  ===============  ========  ========  =====
+Netlist                 Corner           Library   Kit       Ratio
+                                         (GHz)     (GHz)
+======================  ===============  ========  ========  =====
+schematic (8581bd9)     typ_1p20V_25C    4.051     3.711     1.092
+schematic (8581bd9)     slow_1p08V_125C  2.617     2.304     1.136
+schematic (8581bd9)     fast_1p32V_m40C  6.187     5.812     1.064
+first layout (8581bd9)  typ_1p20V_25C    3.794     3.712     1.022
+first layout (8581bd9)  slow_1p08V_125C  2.455     2.303     1.066
+first layout (8581bd9)  fast_1p32V_m40C  5.790     5.799     0.998
+relaid (697ee9b)        typ_1p20V_25C    4.463     3.709     1.203
+relaid (697ee9b)        slow_1p08V_125C  2.877     2.307     1.247
+relaid (697ee9b)        fast_1p32V_m40C  6.759     5.814     1.162
+======================  ===============  ========  ========  =====
+
+The first layout missed both rows at every corner. Its XN had three contact
+columns a row, two of them unshared, and its Metal1 ran along both rows and
+up both side edges. Its inner nodes were about twice the minimum diffusion,
+because the data gates' poly contacts sat between each data gate and its
+select gate. The relaid cell, still 13 sites, mirrors each half about one
+shared XN contact and keeps every inner node at the minimum poly spacing.
+From ``signoff extract``:
+
+======================================  ===========  ===========
+Net                                     First        Relaid
+======================================  ===========  ===========
+XN wiring                               3.24 fF      0.95 fF
+XN junction, NMOS and PMOS              1.02, 1.31   0.73, 0.94
+                                        um2          um2
+inner node junction, NMOS and PMOS      0.72, 0.92   0.17, 0.22
+                                        um2          um2
+S and S_N wiring                        1.18, 1.32   0.57, 0.57
+                                        fF           fF
+======================================  ===========  ===========
+
+The relaid cell is faster than the schematic, because the kit's model gives
+each lone device of the schematic the junction of a device with its own
+contacts on both sides. It costs 2% against the study netlist at the slow
+corner. Its data fall energies are negative (doc/characterisation.rst), which
+stands in signoff/pending as a listed miss of a project test.
 
 Column driver
 -------------
 
-Run csel_sweep3 (``-corners slow_1p08V_125C -out build/csel_sweep3``), study
-netlist with two fingers, slow corner. The finger counts are those of the
-first inverter, the transmission gate, the middle inverter and each output
-inverter. Skew is that of S_N less S at bit 0, on a rising and a falling S, in
-the settling run.
+Runs csel_extr_sweep and csel_extr_sweep2 (commit 697ee9b, ``-library
+extracted -corners slow_1p08V_125C``), with the relaid cell, slow corner.
+Skew is that of S_N less S at bit 0, on a rising and a falling S, in the
+settling run.
 
-=====  ====  ======  =====  =====  ========  =====  ======  ======
-Name   Drive First   Gate   Middle Library   Ratio  Skew    Skew
-                                   (GHz)            rise    fall
-                                                    (ps)    (ps)
-=====  ====  ======  =====  =====  ========  =====  ======  ======
-b0     10    6       4      6      2.503     1.086  4.5     -13.0
-b1     10    6       6      6      2.695     1.169  15.6    1.6
-b4     10    6       5      5      2.742     1.190  19.4    3.2
-b6     9     6       5      5      2.756     1.196  17.1    3.1
-b5     10    6       6      4      2.899     1.257  32.0    17.5
-b3     12    8       6      6      2.914     1.264  19.2    3.4
-b2     10    8       6      6      2.943     1.277  15.8    2.9
-b7     12    8       8      6      3.011     1.307  24.7    12.2
-=====  ====  ======  =====  =====  ========  =====  ======  ======
+======  =====  =====  ======  ======  ========  =====  ======  ======
+Total   First  Gate   Middle  Output  Library   Ratio  Skew    Skew
+                                      (GHz)            rise    fall
+                                                       (ps)    (ps)
+======  =====  =====  ======  ======  ========  =====  ======  ======
+22      4      3      3       6       2.535     1.100  16.3    3.2
+26      4      3      3       8       2.479     1.076  23.3    2.2
+29      8      4      3       7       2.586     1.121  27.7    15.7
+30      6      4      4       8       2.734     1.185  17.7    2.6
+32      8      4      4       8       2.897     1.256  18.5    4.3
+34      8      5      5       8       2.949     1.279  15.6    5.0
+42      8      8      6       10      2.974     1.289  21.1    10.8
+======  =====  =====  ======  ======  ========  =====  ======  ======
 
 The first inverter matters most. It drives the transmission gate with the
-gate of one output inverter behind it, and the middle inverter, and with six
-fingers it leaves the column 5 to 9% slower than with eight. A larger output
-inverter than ten fingers brings little, because sg13g2_inv_4 then has more
-to drive at the column's input. Driver b2 is the candidate in the deck, 36
-fingers in all.
-
-The same drivers with the drawn cell (run csel_extr_sweep, ``-library
-extracted -corners slow_1p08V_125C``):
-
-=====  ====  ======  =====  =====  ========  =====
-Name   Drive First   Gate   Middle Library   Ratio
-                                   (GHz)
-=====  ====  ======  =====  =====  ========  =====
-d8     8     8       6      6      2.436     1.058
-b2     10    8       6      6      2.455     1.066
-gate8  10    8       8      6      2.507     1.087
-d12    12    8       8      6      2.516     1.092
-d12m8  12    10      8      8      2.540     1.102
-d14    14    10      8      8      2.541     1.102
-=====  ====  ======  =====  =====  ========  =====
-
-With the drawn cell the driver stops mattering above about 12 output fingers,
-because XN's own load then limits the column. A driver of 26 fingers (run
-csel_final, variant small: drive 8, first 4, gate 3, middle 3) gives ratios of
-1.028, 1.088 and 0.998 at the typical, slow and fast corners on the study
-netlist. By the density of sg13g2_buf_8 (11 fingers in 13 sites), the
-36-finger candidate would take about 42 sites, against about 20 sites a
-jms_enbuf_8 in the plan's row 8, which must hold three. This stands in
-signoff/pending as plan:review:enbuf_size.
+gate of one output inverter behind it, and the middle inverter, and an output
+inverter larger than it can drive slows the column (26 against 22 fingers).
+Above 32 fingers the column gains little, because XN's own load then limits
+it. The smallest driver here that meets csel_toggle at the slow corner has 32
+fingers, and the deck's candidate has 34 for margin. By the density of
+sg13g2_buf_8 (11 fingers in 13 sites) that is about 40 sites, against about
+20 sites a jms_enbuf_8 in the plan's row 8, which must hold three. This
+stands in signoff/pending as plan:review:enbuf_size.
 
 Skew between the driver's outputs
 ---------------------------------
 
-Run csel_final, study netlist with two fingers, driver b2 with the
-transmission gate changed:
+Run csel_final (commit 8581bd9), study netlist, driver of first 8, middle 6
+and output 10 fingers, with the transmission gate changed:
 
 ====  ===============  ========  =====  ======  ======
 Gate  Corner           Library   Ratio  Skew    Skew
@@ -175,16 +202,17 @@ Gate  Corner           Library   Ratio  Skew    Skew
 
 A wider gate speeds S more than it delays S_N, so the column gets faster
 while the skew grows. Within this range the rate follows the slower output's
-own edge rate, not the skew. Note that the skew here is that of the candidate
-at the csmux column's load. jms_enbuf_8 must also meet enbuf_skew (5 ps) at
-the jms_tinv_4 column's load, which this bench does not hold.
+own edge rate, not the skew. The skew here is that of the candidate at the
+csmux column's load. jms_enbuf_8 must also meet enbuf_skew (5 ps) at the
+jms_tinv_4 column's load, which this bench does not hold, and every driver
+that meets the toggle rate above skews by 15 ps or more on a rising S.
 
 Kit column
 ----------
 
 The plan's anchor for the kit's column is 2.52 GHz at the slow corner, by
 search on plain kit netlists, with each sg13g2_mux2_1 loaded by the input of
-sg13g2_einvn_4. This bench measures it as follows.
+sg13g2_einvn_4. This bench measures it as follows (commit 8581bd9).
 
 ==========================================  ===============  ========
 Run                                         Corner           Kit
@@ -208,22 +236,3 @@ the difference. The plan's bench is not in this repository, and which of its
 settings differs (input drive, ramp, loads, the judged half periods) is not
 known. The floor of 2.75 GHz is therefore 1.19 times the kit's column as
 measured here, not 1.1 times.
-
-Where the column stands
------------------------
-
-The drawn cell with the candidate driver b2 gives, in the ``signoff run
-signoff/jms.toml`` of ``make test`` on commit ebf0a54:
-
-===============  ========  ========  =====  =====
-Corner           Library   Kit       Ratio  Runs
-                 (GHz)     (GHz)
-===============  ========  ========  =====  =====
-typ_1p20V_25C    3.794     3.712     1.022  7
-slow_1p08V_125C  2.455     2.303     1.066  7
-fast_1p32V_m40C  5.790     5.799     0.998  7
-===============  ========  ========  =====  =====
-
-Both rows miss at every corner: csel_toggle by 11% at the slow corner, and
-csel_kit_ratio at all three. The rows stay pending in any case, because they
-are held on jms_slice8.
