@@ -491,3 +491,16 @@ test liberty-63 {group of a kind no characterised library holds} -body {
 test liberty-64 {template variable with a stray character} -body {
     libtest::parse variable_name probe_1
 } -result {FILE:4: variable_1 'input_net_t1ransition' is no table variable}
+
+# Garbled inputs of the score run after jms_csmux_2 was characterised
+test liberty-65 {miss: an input of a function renamed to another input gets through} -body {
+    libtest::parse function_input_renamed
+} -result ok
+
+test liberty-66 {miss: a stray digit that leaves a delay row rising gets through} -body {
+    libtest::parse stray_digit_in_order
+} -result ok
+
+test liberty-67 {miss: a misspelt attribute of the library header gets through} -body {
+    libtest::parse misspelt_attribute
+} -result ok

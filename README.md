@@ -119,20 +119,24 @@ commit's readers printed the following.
 | Reader | Tried | Stopped, file named | Stopped, file not named | Passed, same result | Passed, changed result |
 |---|---|---|---|---|---|
 | frame/check_cdl.tcl | 320 | 227 | 0 | 93 | 0 |
-| frame/check_pins.tcl | 320 | 285 | 0 | 35 | 0 |
+| frame/check_pins.tcl | 320 | 291 | 0 | 29 | 0 |
 | frame/merge_lef.tcl | 320 | 290 | 0 | 5 | 25 |
-| libread::parse | 320 | 310 | 0 | 4 | 6 |
-| characterise/specify.tcl | 320 | 299 | 0 | 21 | 0 |
+| libread::parse | 320 | 300 | 0 | 7 | 13 |
+| characterise/specify.tcl | 320 | 303 | 0 | 17 | 0 |
 | measure::read_data | 320 | 314 | 0 | 1 | 5 |
 | analyse::copy | 320 | 317 | 0 | 3 | 0 |
-| analyse::leakage | 320 | 169 | 0 | 151 | 0 |
+| analyse::leakage | 320 | 171 | 0 | 149 | 0 |
 
 For a check, a pass with the same result says nothing about the change, so a
 mutant that passes check_cdl may still be wrong (a net renamed to another net
 of the cell). In the 25 merges an OBS rectangle or layer line is deleted or a
 value of a rectangle is swapped or changed, or a rail rectangle is moved past
-the cell edge, which check_pins refuses later in `make layout`. The six
-Liberty files lose timing_type or current_unit or have power numbers swapped.
+the cell edge, which check_pins refuses later in `make layout`. Of the 13
+Liberty files, four have numbers swapped in a power row, two lose an
+attribute that the reader does not require (a pin capacitance, voltage_unit),
+two have an input of a function renamed to another input, four have a stray
+digit in a value that leaves its table in order, and one has a misspelt
+attribute name.
 The five waveform files have two currents below 30 pA swapped or a stray digit
 among the last places of a value, which leaves every figure of analyse::copy
 unchanged to six digits. `miss:` rows name every one of these kinds.
