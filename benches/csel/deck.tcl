@@ -40,19 +40,22 @@ proc deck::column {id side} {
     lappend lines "VSECOND_$id second_$id 0 PULSE(0 {vdd} {switch_$id} {ramp} {ramp} {0.5/fb_$id-ramp} {1/fb_$id})"
     lappend lines "BIN_$id in_$id 0 V = time < switch_$id ? v(first_$id) : v(second_$id)"
     lappend lines "XFEED_$id a_$id in_$id vdd 0 sg13g2_inv_4"
+    # the library's select comes in both senses, each on its own strap
     if {$side eq "library"} {
         lappend lines "XDRV_$id s_$id sn_$id a_$id vdd 0 csel_enbuf"
-        lappend lines "XSTRAPS_$id s_$id [join [lmap bit $down {string cat s_${id}_ $bit}]] csel_strap"
-        lappend lines "XSTRAPSN_$id sn_$id [join [lmap bit $down {string cat sn_${id}_ $bit}]] csel_strap"
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines "XM_${id}_$bit out_${id}_$bit [deck::data $bit] s_${id}_$bit sn_${id}_$bit vdd 0 jms_csmux_2"
-        }
+        set straps {s sn}
+        set cell jms_csmux_2
     } else {
         lappend lines "XDRV_$id s_$id a_$id vdd 0 sg13g2_buf_8"
-        lappend lines "XSTRAPS_$id s_$id [join [lmap bit $down {string cat s_${id}_ $bit}]] csel_strap"
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines "XM_${id}_$bit out_${id}_$bit [deck::data $bit] s_${id}_$bit vdd 0 sg13g2_mux2_1"
-        }
+        set straps {s}
+        set cell sg13g2_mux2_1
+    }
+    foreach strap $straps {
+        lappend lines "XSTRAP[string toupper $strap]_$id ${strap}_$id [join [lmap bit $down {string cat ${strap}_${id}_ $bit}]] csel_strap"
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set selects [join [lmap strap $straps {string cat ${strap}_${id}_ $bit}]]
+        lappend lines "XM_${id}_$bit out_${id}_$bit [deck::data $bit] $selects vdd 0 $cell"
     }
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines "XLOAD_${id}_$bit z_${id}_$bit out_${id}_$bit 0 vdd 0 sg13g2_einvn_4"
