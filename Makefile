@@ -5,6 +5,8 @@ PDK := ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 SIGNOFF ?= signoff
+FLOW_HOME ?= /opt/orfs/flow
+JMS_JOBS ?= $(shell nproc)
 
 CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1 jms_csmux_2
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -14,7 +16,7 @@ CDL_OK := $(CELLS:%=build/cdl/%.ok)
 
 export PDK_ROOT PDK
 
-.PHONY: all layout extract characterise cells lef lib verilog check-cdl test signoff tests clean
+.PHONY: all layout extract characterise cells lef lib verilog check-cdl block test signoff tests clean
 
 CHARACTERISED := jms_mux2_1 jms_mux2_2 jms_csmux_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -103,6 +105,39 @@ lef: build/lef/jms.lef
 
 check-cdl: $(CDL_OK)
 
+# the routed block: control logic synthesised alone, then the structural top
+# through the flow; the flow reads PDK as its own, so it is unset there
+BLOCK := block/alu_out
+BLOCK_BUILD := build/block
+BLOCK_FLOW = env -u PDK $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile NUM_CORES=$(JMS_JOBS)
+BLOCK_FINAL := $(BLOCK_BUILD)/6_final.odb $(BLOCK_BUILD)/6_final.gds $(BLOCK_BUILD)/6_final.v
+BLOCK_RESULTS := $(BLOCK_BUILD)/flow/results/ihp-sg13g2/alu_out/base
+
+block: $(BLOCK_FINAL)
+
+$(BLOCK_BUILD)/alu_ctrl.v: $(BLOCK)/alu_ctrl.v $(BLOCK)/ctrl.mk $(BLOCK)/constraint.sdc
+	@mkdir -p $(BLOCK_BUILD) build/log
+	@echo "synthesise alu_ctrl"
+	@rm -rf $(BLOCK_BUILD)/ctrl
+	@$(BLOCK_FLOW) DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/ctrl.mk WORK_HOME=$(CURDIR)/$(BLOCK_BUILD)/ctrl \
+	    $(CURDIR)/$(BLOCK_BUILD)/ctrl/results/ihp-sg13g2/alu_ctrl/base/1_2_yosys.v >build/log/alu_ctrl.synth.log 2>&1 \
+	    || { tail -20 build/log/alu_ctrl.synth.log; echo "error: synthesis of alu_ctrl failed, see build/log/alu_ctrl.synth.log"; exit 1; }
+	@cp $(BLOCK_BUILD)/ctrl/results/ihp-sg13g2/alu_ctrl/base/1_2_yosys.v $@
+
+$(BLOCK_BUILD)/alu_out.v: $(BLOCK)/top.tcl
+	@mkdir -p $(BLOCK_BUILD)
+	@tclsh $(BLOCK)/top.tcl $@
+
+$(BLOCK_FINAL) &: $(BLOCK_BUILD)/alu_ctrl.v $(BLOCK_BUILD)/alu_out.v $(wildcard $(BLOCK)/*.tcl $(BLOCK)/*.mk $(BLOCK)/*.sdc) \
+	    build/lef/jms.pins.ok $(GDS) $(CORNERS:%=lib/jms_%.lib)
+	@echo "place and route alu_out"
+	@rm -rf $(BLOCK_BUILD)/flow
+	@$(BLOCK_FLOW) DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_BUILD)/flow >build/log/alu_out.flow.log 2>&1 \
+	    || { tail -20 build/log/alu_out.flow.log; echo "error: the flow of alu_out failed, see build/log/alu_out.flow.log"; exit 1; }
+	@tclsh $(BLOCK)/report.tcl $(BLOCK_BUILD)/flow/reports/ihp-sg13g2/alu_out/base/6_finish.rpt \
+	    $(BLOCK_BUILD)/flow/logs/ihp-sg13g2/alu_out/base/5_2_route.log
+	@for file in $(notdir $(BLOCK_FINAL)); do cp $(BLOCK_RESULTS)/$$file $(BLOCK_BUILD)/ || exit 1; done
+
 # sign-off, then the project's own tests; each step prints its time
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory layout || exit $$?; \
@@ -111,15 +146,17 @@ test:
 	    echo "step extraction: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory characterise build/verilog/jms.v || exit $$?; \
 	    echo "step characterisation: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory block || exit $$?; \
+	    echo "step block flow: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; \
 	    echo "step sign-off: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; tclsh tests/run.tcl || status=$$?; \
 	    echo "step tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: all
+signoff: all block
 	$(SIGNOFF) run signoff/jms.toml
 
-tests: all
+tests: all block
 	@tclsh tests/run.tcl
 
 clean:

@@ -23,11 +23,14 @@ the architecture, the test or run that covers it and whether that test or run
 exists in this repository. At present ``signoff run signoff/jms.toml``
 exists for jms_mux2_1, jms_mux2_2, jms_csmux_2 and jms_tap_1, with drc,
 abutment (against the kit's neighbours in every flip and across shared
-rails), lvs, pex, lef, original, logic, liberty, arcs and rebuilt, and so do
-the characterisation step of .ci/run with its printed times, the kit
-comparison bench (kitcmp) and the carry-select column bench (csel). Every test or run marked "not built yet" stands
-in signoff/pending, where you will also find the rows named for the open
-cases.
+rails), lvs, pex, lef, original, logic, liberty, arcs, rebuilt and routed,
+and so do the characterisation step of .ci/run with its printed times, the
+kit comparison bench (kitcmp) and the carry-select column bench (csel).
+``make block`` places and routes block/alu_out with those four cells loose
+and the kit's nearest cells in place of the cells not drawn yet, and
+``routed`` passes on it. jms_slice8 is not built yet, so the block holds no
+macro. Every test or run marked "not built yet" stands in signoff/pending,
+where you will also find the rows named for the open cases.
 
 Review of the plan
 ------------------
@@ -52,7 +55,8 @@ Review of the plan
        its own. This replaces the earlier rule on where PMOS diffusion may
        stand near a side edge (architecture, Slice frame).
      - Abutment with the kit's neighbours, and DRC of the routed block
-     - Abutment exists and passes. Routed block not built yet.
+     - Both exist and pass. The routed block holds the cells loose, because
+       jms_slice8 is not built yet.
    * - 2
      - Each bus bit has two three-state drivers, and Yosys stops on
        conflicting drivers at ``check -assert``, so the block flow makes no
@@ -61,7 +65,7 @@ Review of the plan
      - The control logic is synthesised alone and the flow reads a
        structural top netlist through SYNTH_NETLIST_FILES.
      - Block flow reaching its final database in CI, and ``routed``
-     - not built yet
+     - exists, passes. ``make block`` reaches the final database.
    * - 3
      - The block placed loose cells, so no tool read the slice's straps, bus
        or LEF. The platform's tracks miss the frame's grid, and the slice
@@ -69,10 +73,12 @@ Review of the plan
      - high
      - jms_slice8 is a macro with its own power grid and the block's own
        track script. The driver row is row 8 at the top, and the slice is
-       34.02 um high.
+       34.02 um high. Since finding 22 it has eleven rows and is 41.58 um
+       high.
      - ``routed`` with the macro, and DRC and LVS of the slice as a
        ``row = false`` cell
-     - not built yet
+     - ``routed`` exists and passes on the block with loose cells. The
+       slice macro and its own DRC and LVS are not built yet.
    * - 4
      - A complementary pair wired to one sense would pass the model test,
        OpenSTA and routed LVS, while only half the mux switches on silicon.
@@ -161,7 +167,8 @@ Review of the plan
        finding 14.
      - Abutment across shared rails with the kit's neighbours, and DRC of the
        routed block
-     - Abutment exists and passes. Routed block not built yet.
+     - Both exist and pass. The routed block holds the cells loose, because
+       jms_slice8 is not built yet.
    * - 13
      - The 1.1 GHz bus floor lay below what the kit's own sg13g2_ebufn_4
        reaches on the same line.
@@ -184,7 +191,8 @@ Review of the plan
        23.8 um from a tie.
      - high
      - Two driver rows. Row 8 holds the enable buffers and row 9 the select
-       buffers, so the slice is ten rows and 37.80 um high.
+       buffers, so the slice is ten rows and 37.80 um high. Finding 22
+       makes it eleven rows, 41.58 um.
      - DRC of jms_slice8 as a ``row = false`` cell (LU.a, LU.b)
      - not built yet
    * - 16
@@ -206,10 +214,11 @@ Review of the plan
      - medium
      - The bound is 87 sites. The budget is jms_csmux_2 14, jms_mux4_1 21,
        jms_mux2_1 12, jms_tinv_4 14 twice, jms_keeper_1 5, taps 4 and 3
-       spare.
+       spare. With the one-site tap of the third revision the bound is
+       85 sites and the taps take 2.
      - DRC of jms_slice8 (LU.a, LU.b)
-     - not built yet. jms_mux2_1 is drawn at 9 of its 12 sites and
-       jms_tap_1 at one site, which leaves 5 more spare.
+     - not built yet. jms_mux2_1 is drawn in 9 of its 12 sites and
+       jms_csmux_2 in 13 of its 14, which leaves 4 more spare.
    * - 18
      - The area rows might take the site area from the LEF outline while the
        limits are the kit's bounding boxes, which would pass a 12-site
@@ -550,8 +559,120 @@ in the bench and the cell, and the third stays open for jms_enbuf_8.
        about 20 sites a jms_enbuf_8 in the plan's row 8, which holds three.
        Drivers of 22 to 30 fingers miss csel_toggle.
      - high
-     - None yet. jms_enbuf_8 must be drawn smaller than the candidate, or
-       row 8 must hold fewer buffers or grow.
+     - The plan's third revision allows jms_enbuf_8 50 sites and puts one
+       enable buffer in each of rows 8 to 10 (findings 21 and 22).
+       jms_enbuf_8 must still be drawn near the candidate's size.
      - plan:review:enbuf_size, and the csel bench once jms_enbuf_8 replaces
        the candidate
      - open, listed in signoff/pending
+
+Review of the third revision
+----------------------------
+
+The carry-select column study showed that the column meets its floor only
+with an enable buffer of 32 fingers or more, and that every such buffer
+skews S against S_N by 15 ps or more on a rising S. The tap cell became one
+site wide, and the characteriser found negative energy on single edges. The
+plan's third revision therefore changed the driver rows, the row bound, the
+means of meeting the skew, the energy check and the CI budget. The review of
+that revision read the requirements, the whole plan and the change, and ran
+the carry-select study deck at the slow corner for findings 21 and 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 21
+     - A cross-coupled pair on X and X_N buys skew with rate. At the slow
+       corner it went from 2.961 GHz and 15.0 ps without a pair to
+       2.757 GHz and 1.6 ps with three fingers a side, against the
+       2.75 GHz floor.
+     - high
+     - The NMOS and PMOS of the transmission gate and middle inverter are
+       sized apart, one for each edge, and a pair has one finger a side at
+       most. At schematic level, with jms_tinv_4 on each bit, the buffer
+       must reach the floor with 3% to spare and 5 ps on both edges.
+     - The enable-buffer sizing study, then rows enbuf_skew, csel_toggle
+       and csel_kit_ratio
+     - not built yet. The study is open as plan:review:enbuf_size, and the
+       rows are pending on jms_enbuf_8 and jms_slice8.
+   * - 22
+     - With a pair the buffer is 36 to 40 fingers, 42.5 to 47.3 sites at
+       the density of sg13g2_buf_8, so two enable buffers in row 8 need
+       about 94 sites against 83.
+     - high
+     - Eleven rows, 41.58 um. Row 8 holds the carry-select enable buffer
+       and jms_buf_8 for S0 and S1, row 9 the resultL enable buffer and
+       jms_buf_8 for the mux2 select, and row 10 the resultH enable
+       buffer. jms_enbuf_8 has at most 50 sites.
+     - DRC of jms_slice8 as a ``row = false`` cell (LU.a, LU.b)
+     - not built yet
+   * - 23
+     - The CI budget did not close. The decimal-adjust deck, with about 1.8
+       times the devices of the carry-select deck and both selects
+       searched, came to about 33 minutes on two cores against 8, and the
+       whole run to about 75 minutes against 60.
+     - high
+     - Each bench commits its last brackets as a fixture and starts its
+       search there, and must still confirm a pass and a miss within 1%.
+       Sign-off has 28 minutes, and the decimal-adjust deck is timed at
+       schematic level before its bench is built.
+     - Step times of .ci/run, scaled to two cores, in each issue that adds
+       a bench
+     - The step times exist and .ci/run prints them. The start from
+       committed brackets is not built yet.
+   * - 24
+     - A check of rise plus fall energy, and a second simulation of that
+       sum, both pass a cell whose rise_power and fall_power tables are
+       swapped, and so does ``signoff``. jms_csmux_2 already has negative
+       data fall energy, so such a swap would go unseen.
+     - medium
+     - The second simulation compares rise and fall energy apart at one
+       point, with an absolute floor of 0.5 fJ near zero. The sum check
+       stays as a bound.
+     - The second energy check, with a swapped-table case that must fail
+     - tests/second_check.test exists. second-energy-1 compares only the
+       sum for A0 of jms_mux2_1 at one point, within 15%, and
+       second-energy-2 expects the negative fall_power of jms_csmux_2's
+       data arcs (miss:second_energy:csmux_data_fall). The split check and
+       the swapped-table case are not built yet.
+
+No fault was found in the bit row of 85 sites with one-site taps
+(2 + 14 + 21 + 12 + 28 + 5 + 3) or in the 85-site bound. jms_tap_1 draws
+its tie over the full site, so the farthest device lies 19.92 um from a
+tie. A cross-coupled pair of one to three fingers cannot latch against
+output stages of eight fingers.
+
+A route probe outside the project placed and routed 16 each of jms_mux2_1,
+jms_mux2_2 and jms_csmux_2 with kit flops and 102 jms_tap_1 in an
+OpenROAD-flow-scripts block on ihp-sg13g2. It ended with no router
+violation and all 857 pins reached. The kit's DRC deck reported only the
+whole-die density minimums, which the platform's own gcd design shows too.
+
+After the review the order of work changed, and no circuit did. The routed
+block now comes before the tri-state pair, with the kit's nearest cells
+standing in for the cells not drawn yet, because ``routed`` judges the whole
+library and no cell is signed off while it is open. block/alu_out is now
+placed and routed by ``make block`` with jms_mux2_1, jms_mux2_2,
+jms_csmux_2 and jms_tap_1 and the kit's stand-ins. ``signoff run
+signoff/jms.toml`` passes its ``routed`` check on it, with 2520 devices
+matched in LVS and no violation in the kit's KLayout DRC.
+
+The kit's columns were then measured again at the slow corner. The
+carry-select column toggles at 2.52 GHz only with each sg13g2_einvn_4 load
+disabled. With the loads enabled and driving 43 fF, as the csel bench has
+them, it reads 2.22 to 2.31 GHz, so the 2.75 GHz floor is 1.19 times the
+kit's column on the bench. The decimal-adjust column, extracted with each X
+loading A1 of an extracted jms_mux2_1, toggles at 1.85 GHz through S0 and
+2.54 GHz through S1, against 2.11 and 2.85 GHz on plain netlists. Its
+2.3 GHz floor stands at 1.25 to 1.30 times the kit's S0 path. That deck took
+218 s a corner on two cores from the settling run and 58 s from an earlier
+run's brackets, which brings the 33 minutes of finding 23 down to about 8.
+The decimal-adjust figures are the plan's, because the da bench is not built
+yet.

@@ -11,7 +11,7 @@ set stand_ins {
     {jms_tinv_4 sg13g2_einvn_4}
     {jms_mux4_1 sg13g2_mux4_1}
     {jms_buf_8 sg13g2_buf_8}
-    {jms_enbuf_8 sg13g2_inv_8}
+    {jms_enbuf_8 {sg13g2_inv_8 sg13g2_inv_2}}
 }
 
 proc kit_for {cell} {
@@ -34,7 +34,7 @@ set output [lindex $argv 0]
 set bus_driver [kit_for jms_tinv_4]
 set correction_mux [kit_for jms_mux4_1]
 set select_buffer [kit_for jms_buf_8]
-set enable_inverter [kit_for jms_enbuf_8]
+lassign [kit_for jms_enbuf_8] enable_inverter leading_inverter
 
 # title and the stand-ins
 set lines [list \
@@ -43,10 +43,10 @@ set lines [list \
     "// The cells not drawn yet stand in as the kit's nearest:"]
 foreach pair $stand_ins {
     lassign $pair cell kit
-    lappend lines "//   $kit for $cell"
+    lappend lines "//   [join $kit { and }] for $cell"
 }
-lappend lines "// The enable-buffer stand-ins give each column's control through kit" \
-    "// inverters; $bus_driver takes only the active-low enable." ""
+lappend lines "// $bus_driver takes only the active-low enable, so each driver column's" \
+    "// enable-buffer stand-in is one inverter." ""
 
 # ports and nets
 lappend lines "module alu_out (clk, a, b, h, cy_in, ac_in, op, hi, bus, cy, ac, ov);" \
@@ -66,7 +66,7 @@ foreach vector {sum_n high high_inc da0_n da1_n da2_n da3_n high_n correction_n 
     lappend lines "    wire \[7:0\] $vector;"
 }
 foreach net {carry_low da_s0 da_s1 da_sel en_low en_high cy_da
-             csel_s csel_s_n da_s0_buf da_s1_buf da_sel_buf en_low_n en_high_n} {
+             carry_low_n csel_s csel_s_n da_s0_buf da_s1_buf da_sel_buf en_low_n en_high_n} {
     lappend lines "    wire $net;"
 }
 lappend lines ""
@@ -79,9 +79,11 @@ foreach net {sum_n high high_inc carry_low da0_n da1_n da2_n da3_n da_s0 da_s1 d
 }
 lappend lines [instance alu_ctrl ctrl $ctrl_pins] ""
 
-# column drivers of the driver rows
+# column drivers of the driver rows; S goes through its own small inverter
+# so that each strap drives its eight bits alone
 lappend lines [instance $enable_inverter csel_enbuf_n [list A carry_low Y csel_s_n]] \
-    [instance $enable_inverter csel_enbuf [list A csel_s_n Y csel_s]] \
+    [instance $leading_inverter csel_enbuf_lead [list A carry_low Y carry_low_n]] \
+    [instance $enable_inverter csel_enbuf [list A carry_low_n Y csel_s]] \
     [instance $select_buffer da_s0_buf8 [list A da_s0 X da_s0_buf]] \
     [instance $select_buffer da_s1_buf8 [list A da_s1 X da_s1_buf]] \
     [instance $select_buffer da_sel_buf8 [list A da_sel X da_sel_buf]] \
