@@ -32,15 +32,17 @@ jms_tap_1 within 20 um of every device (LU.a, LU.b).
 ## Building
 
 You need the tools of the machine image on PATH (Magic 8.3, netgen, ngspice,
-KLayout, Icarus Verilog, Tcl 8.6) and the IHP SG13G2 kit under `PDK_ROOT` (default
-/opt/pdk). Sign-off needs `signoff`, the sign-off command installed on the
+KLayout, Icarus Verilog, Tcl 8.6, Yosys and OpenROAD), OpenROAD-flow-scripts
+under `FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under
+`PDK_ROOT` (default /opt/pdk). Sign-off needs `signoff`, the sign-off command installed on the
 machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists (with those of the kit cells that the kitcmp and csel benches and the sizing study place), Liberty at the three corners and the Verilog models, after checking each schematic |
-| `make test` | builds, runs `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
+| `make block` | places and routes the block block/alu_out with the library's cells, in build/block |
+| `make test` | builds, runs the block flow and `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
 
 The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
 After a change, refresh them with `make lef`, `make lib` and `make verilog`
@@ -155,6 +157,77 @@ jms_enbuf_8, jms_tinv_4 and jms_slice8 exist, its library column is driven by
 a candidate driver held in the deck, so the specification's rows, which are
 held on the slice, stay in signoff/pending. Its README describes the columns
 and the search, and doc/studies/csel_sizing.rst gives the sizing study.
+
+## The routed block
+
+block/alu_out is the output side of the ALU, placed and routed with
+OpenROAD-flow-scripts on the ihp-sg13g2 platform. Its control logic
+(block/alu_out/alu_ctrl.v) holds the input registers, the add with carry
+(CY, AC and OV), the upper byte of the 16+8 add and its increment, and the
+four decimal-adjust candidates inverted, with S0 and S1. The structural top,
+written by block/alu_out/top.tcl into build/block/alu_out.v, places the
+library's cells bit by bit as the slice will: jms_csmux_2 picks the upper
+byte by the carry out of the low byte, jms_mux2_1 picks resultL between the
+sum and the decimal-adjust correction, and two inverting three-state drivers
+a bit put either byte on the 8-bit bus. jms_mux2_2 gives the CY output.
+The cells not drawn yet stand in as the kit's nearest.
+
+| Library cell | Stand-in in the block |
+|---|---|
+| jms_tinv_4 | sg13g2_einvn_4, enabled by its active-low TE_B alone |
+| jms_mux4_1 | sg13g2_mux4_1 |
+| jms_buf_8 | sg13g2_buf_8 |
+| jms_enbuf_8 | sg13g2_inv_8 (and sg13g2_inv_2 ahead of S) |
+| jms_slice8 | the same cells placed loose |
+
+Yosys refuses a net with two drivers, so `make block` synthesises the
+control logic alone (block/alu_out/ctrl.mk) and gives the flow the
+synthesised logic and the structural top through SYNTH_NETLIST_FILES. If
+you place the cells in a block of your own, these settings of
+block/alu_out/config.mk are the ones that matter.
+
+| Setting | Value and reason |
+|---|---|
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | build/lef/jms.lef and build/gds/jms_*.gds |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS | lib/jms_CORNER.lib, one for each corner, because the platform ignores ADDITIONAL_LIBS alone |
+| CORNERS | `typ slow`, because the platform leaves it unset and times the typical corner only |
+| PDK | unset for the flow, because the machine sets it to another kit |
+| MAKE_TRACKS | block/alu_out/tracks.tcl, the frame's grid |
+| TAPCELL_TCL | block/alu_out/tapcell.tcl: `cut_rows`, then `tapcell -distance 18 -tapcell_master jms_tap_1` |
+| PRE_FLOORPLAN_TCL | block/alu_out/keep.tcl, which connects the rails and sets dont_touch on the bit cells, the column drivers and their nets |
+| CORE_UTILIZATION | 35 |
+| PLACE_PINS_ARGS | pins on the top and bottom edges only |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, because the kit's decap cells break M1.b beside some neighbours |
+
+The cells' pins lie on the frame's tracks, horizontal (Metal1, Metal3,
+Metal5) every 0.42 um from 0.21 um and vertical (Metal2, Metal4) every
+0.48 um from 0.24 um, counted from the origin of the rows. The platform's
+own tracks miss them, so tracks.tcl reads the first row's origin and lays
+every routing layer on that grid.
+
+`tapcell -distance` is not the pitch of the taps within a row, so check the
+value against LU.a and LU.b in the kit's DRC of the routed block. A distance
+of 20 um left a device 20.04 um from a tie in a probe outside the project,
+and 18 um leaves no LU.a or LU.b marker here.
+
+Two steps of the flow need the dont_touch of keep.tcl. The floorplan's
+dead-logic pass follows only one driver of a net, and without it removed the
+resultH driver of every bus bit, and with it the whole carry-select column.
+The resizer also stops (RSZ-3006) when it must buffer in front of a kept
+pin, so the kept cells' nets are kept too. Global connection skips a kept
+instance (ODB-0383), so keep.tcl connects the rails before it sets
+dont_touch.
+
+`make block` ends with block/alu_out/report.tcl, which prints the worst
+setup and hold slack over both corners, the shortest clock period, and the
+router's and the resizer's violations, and fails the build on a negative
+slack or any violation. The sign-off configuration names the final database
+and GDS under [routed], and `routed` checks that the block holds every row
+cell as now drawn and that its GDS passes the kit's DRC and LVS.
+tests/block.test runs a fixed list of cases of ADD, ADDC, DA A and the
+16+8 add, written from the 8051 instruction set, on the RTL with the
+structural top and on the routed netlist, under Icarus with the library's
+and the kit's models.
 
 ## Liberty and Verilog
 
