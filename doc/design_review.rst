@@ -661,8 +661,9 @@ standing in for the cells not drawn yet, because ``routed`` judges the whole
 library and no cell is signed off while it is open. block/alu_out is now
 placed and routed by ``make block`` with jms_mux2_1, jms_mux2_2,
 jms_csmux_2 and jms_tap_1 and the kit's stand-ins. ``signoff run
-signoff/jms.toml`` passes its ``routed`` check on it, with 2520 devices
-matched in LVS and no violation in the kit's KLayout DRC.
+signoff/jms.toml`` passes its ``routed`` check on it. In the run of
+``--only routed`` on commit ff7ef01, LVS matched 2,522 devices and the
+kit's KLayout DRC found no violation.
 
 The kit's columns were then measured again at the slow corner. The
 carry-select column toggles at 2.52 GHz only with each sg13g2_einvn_4 load

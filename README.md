@@ -218,12 +218,27 @@ pin, so the kept cells' nets are kept too. Global connection skips a kept
 instance (ODB-0383), so keep.tcl connects the rails before it sets
 dont_touch.
 
+The `make block` run of commit ff7ef01 on two cores (taskset, JMS_JOBS=2)
+gave these figures in 218 s.
+
+| Figure | Value |
+|---|---|
+| Die | 139.24 x 139.24 um, 27 rows of 216 sites |
+| Worst setup slack, 5 ns clock | 0.90 ns, slow corner |
+| Worst hold slack | 0.75 ns, slow corner |
+| Shortest clock period | 4.10 ns |
+| Router violations | 0, after four iterations |
+| Instances, fillers and taps included | 2,078 (72 jms_tap_1) |
+
 `make block` ends with block/alu_out/report.tcl, which prints the worst
 setup and hold slack over both corners, the shortest clock period, and the
 router's and the resizer's violations, and fails the build on a negative
 slack or any violation. The sign-off configuration names the final database
 and GDS under [routed], and `routed` checks that the block holds every row
-cell as now drawn and that its GDS passes the kit's DRC and LVS.
+cell as now drawn and that its GDS passes the kit's DRC and LVS. It leaves
+the density rules out, so the block draws no Activ or Metal1 fill of its
+own, and a block of yours that must meet the kit's whole-die density
+minimums needs the kit's fill scripts.
 tests/block.test runs a fixed list of cases of ADD, ADDC, DA A and the
 16+8 add, written from the 8051 instruction set, on the RTL with the
 structural top and on the routed netlist, under Icarus with the library's
