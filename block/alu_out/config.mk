@@ -17,7 +17,7 @@ export ADDITIONAL_GDS = $(wildcard $(PROJECT_DIR)/build/gds/jms_*.gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/lib/jms_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/lib/jms_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(PROJECT_DIR)/lib/jms_fast_1p32V_m40C.lib
-export CORNERS = typ slow
+export CORNERS = typ slow fast
 
 # floorplan on the frame's grid, with the library's taps
 export CORE_UTILIZATION = 35

@@ -48,7 +48,8 @@ The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
 After a change, refresh them with `make lef`, `make lib` and `make verilog`
 and commit them, because sign-off holds each one equal to the rebuilt one.
 Characterisation takes a few minutes; it runs as many ngspice processes as
-there are cores, or as many as the environment variable JMS_JOBS gives.
+there are cores, or as many as the environment variable JMS_JOBS gives. The
+block flow takes as many cores (NUM_CORES).
 
 ## Layout
 
@@ -190,7 +191,7 @@ block/alu_out/config.mk are the ones that matter.
 |---|---|
 | ADDITIONAL_LEFS, ADDITIONAL_GDS | build/lef/jms.lef and build/gds/jms_*.gds |
 | ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS | lib/jms_CORNER.lib, one for each corner, because the platform ignores ADDITIONAL_LIBS alone |
-| CORNERS | `typ slow`, because the platform leaves it unset and times the typical corner only |
+| CORNERS | `typ slow fast`, because the platform leaves it unset and times the typical corner only |
 | PDK | unset for the flow, because the machine sets it to another kit |
 | MAKE_TRACKS | block/alu_out/tracks.tcl, the frame's grid |
 | TAPCELL_TCL | block/alu_out/tapcell.tcl: `cut_rows`, then `tapcell -distance 18 -tapcell_master jms_tap_1` |
@@ -231,7 +232,7 @@ gave these figures in 218 s.
 | Instances, fillers and taps included | 2,078 (72 jms_tap_1) |
 
 `make block` ends with block/alu_out/report.tcl, which prints the worst
-setup and hold slack over both corners, the shortest clock period, and the
+setup and hold slack over the three corners, the shortest clock period, and the
 router's and the resizer's violations, and fails the build on a negative
 slack or any violation. The sign-off configuration names the final database
 and GDS under [routed], and `routed` checks that the block holds every row
