@@ -219,8 +219,8 @@ pin, so the kept cells' nets are kept too. Global connection skips a kept
 instance (ODB-0383), so keep.tcl connects the rails before it sets
 dont_touch.
 
-The `make block` run of commit ff7ef01 on two cores (taskset, JMS_JOBS=2)
-gave these figures in 218 s.
+The block flow step of .ci/run on commit 3fdd505, on two cores
+(`taskset -c 0,1`), gave these figures in 250 s.
 
 | Figure | Value |
 |---|---|
