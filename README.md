@@ -212,8 +212,9 @@ of 20 um left a device 20.04 um from a tie in a probe outside the project,
 and 18 um leaves no LU.a or LU.b marker here.
 
 Two steps of the flow need the dont_touch of keep.tcl. The floorplan's
-dead-logic pass follows only one driver of a net, and without it removed the
-resultH driver of every bus bit, and with it the whole carry-select column.
+dead-logic pass follows only one driver of a net, and without keep.tcl it
+removed the resultH driver of every bus bit, and with it the whole
+carry-select column.
 The resizer also stops (RSZ-3006) when it must buffer in front of a kept
 pin, so the kept cells' nets are kept too. Global connection skips a kept
 instance (ODB-0383), so keep.tcl connects the rails before it sets
@@ -232,9 +233,9 @@ The block flow step of .ci/run on commit 3fdd505, on two cores
 | Instances, fillers and taps included | 2,078 (72 jms_tap_1) |
 
 `make block` ends with block/alu_out/report.tcl, which prints the worst
-setup and hold slack over the three corners, the shortest clock period, and the
-router's and the resizer's violations, and fails the build on a negative
-slack or any violation. The sign-off configuration names the final database
+setup and hold slack over the three corners, the shortest clock period, the
+router's violations and the slew, capacitance and fanout violations, and
+fails the build on a negative slack or any violation. The sign-off configuration names the final database
 and GDS under [routed], and `routed` checks that the block holds every row
 cell as now drawn and that its GDS passes the kit's DRC and LVS. It leaves
 the density rules out, so the block draws no Activ or Metal1 fill of its
