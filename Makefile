@@ -110,7 +110,7 @@ check-cdl: $(CDL_OK)
 BLOCK := block/alu_out
 BLOCK_BUILD := build/block
 BLOCK_FLOW = env -u PDK $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile NUM_CORES=$(JMS_JOBS)
-BLOCK_FINAL := $(BLOCK_BUILD)/6_final.odb $(BLOCK_BUILD)/6_final.gds $(BLOCK_BUILD)/6_final.v
+BLOCK_FINAL := $(BLOCK_BUILD)/6_final.odb $(BLOCK_BUILD)/6_final.gds $(BLOCK_BUILD)/6_final.v $(BLOCK_BUILD)/6_final.def
 BLOCK_RESULTS := $(BLOCK_BUILD)/flow/results/ihp-sg13g2/alu_out/base
 
 block: $(BLOCK_FINAL)
@@ -129,7 +129,7 @@ $(BLOCK_BUILD)/alu_out.v: $(BLOCK)/top.tcl
 	@tclsh $(BLOCK)/top.tcl $@
 
 $(BLOCK_FINAL) &: $(BLOCK_BUILD)/alu_ctrl.v $(BLOCK_BUILD)/alu_out.v $(wildcard $(BLOCK)/*.tcl $(BLOCK)/*.mk $(BLOCK)/*.sdc) \
-	    build/lef/jms.pins.ok $(GDS) $(CORNERS:%=lib/jms_%.lib)
+	    frame/frame.tcl build/lef/jms.pins.ok $(GDS) $(CORNERS:%=lib/jms_%.lib)
 	@echo "place and route alu_out"
 	@rm -rf $(BLOCK_BUILD)/flow
 	@$(BLOCK_FLOW) DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_BUILD)/flow >build/log/alu_out.flow.log 2>&1 \

@@ -1,5 +1,7 @@
 # ALU output block under Icarus
 
+source frame/frame.tcl
+
 namespace eval block {
     variable folder [file join [tcltest::temporaryDirectory] block_sim]
     variable count 0
@@ -178,42 +180,104 @@ test block-4 {the routed netlist keeps every cell of the structural top} -body {
     set changed
 } -result {}
 
+# Tracks of a DEF that miss the frame's grid counted from the first row, as
+# {layer axis offset}; a DEF without rows or routing tracks fails.
+proc block::off_grid {path} {
+    set text [block::read_def $path]
+    if {![regexp -line {^UNITS DISTANCE MICRONS (\d+) ;} $text -> units]
+        || ![regexp -line {^ROW \S+ \S+ (-?\d+) (-?\d+) } $text -> row_x row_y]} {
+        error "$path: no units or no row"
+    }
+    set grids [dict create X [list $row_x $frame::vtrack_first $frame::vtrack_pitch] \
+        Y [list $row_y $frame::htrack_first $frame::htrack_pitch]]
+    set missed {}
+    set seen 0
+    foreach {line axis offset count step layer} [regexp -all -inline -line \
+            {^TRACKS ([XY]) (-?\d+) DO (\d+) STEP (\d+) LAYER (Metal[1-5]) ;} $text] {
+        incr seen
+        lassign [dict get $grids $axis] origin first pitch
+        set first_units [expr {round($first * $units)}]
+        set pitch_units [expr {round($pitch * $units)}]
+        if {$step != $pitch_units || ($offset - $origin - $first_units) % $pitch_units != 0} {
+            lappend missed [list $layer $axis $offset]
+        }
+    }
+    if {$seen != 10} {
+        error "$path: $seen tracks of Metal1 to Metal5 where 10 are expected"
+    }
+    return $missed
+}
+
+proc block::read_def {path} {
+    if {![file readable $path]} {
+        error "$path: no such DEF"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test block-5 {every routing track of the block lies on the frame's grid} -body {
+    block::off_grid build/block/6_final.def
+} -result {}
+
+test block-6 {a track a quarter pitch off the grid is found} -body {
+    set text [block::read_def build/block/6_final.def]
+    if {![regsub -line {^TRACKS X (\d+) (DO \d+ STEP \d+ LAYER Metal2 ;)} $text {TRACKS X 120 \2} text]} {
+        error "no vertical track of Metal2"
+    }
+    set path [file join $block::folder shifted.def]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    block::off_grid $path
+} -result {{Metal2 X 120}}
+
+test block-7 {a DEF without tracks fails} -body {
+    set path [file join $block::folder no_tracks.def]
+    set channel [open $path w]
+    puts $channel "UNITS DISTANCE MICRONS 1000 ;\nROW ROW_0 CoreSite 17760 18900 N DO 216 BY 1 STEP 480 0 ;"
+    close $channel
+    block::off_grid $path
+} -returnCodes error -result "[file join $block::folder no_tracks.def]: 0 tracks of Metal1 to Metal5 where 10 are expected"
+
 # the bench and the reader on input that must fail
-test block-5 {a case with a wrong expected bus is reported} -body {
+test block-8 {a case with a wrong expected bus is reported} -body {
     set cases [block::read_cases $block::cases/wrong_expected.txt]
     block::wrong $cases [block::simulate $cases [list block/alu_out/alu_ctrl.v $block::structural]]
 } -result {{8 {6d 1 0 1} {6c 1 0 1}}}
 
-test block-6 {a case with a wrong expected flag is reported} -body {
+test block-9 {a case with a wrong expected flag is reported} -body {
     set cases [block::read_cases $block::cases/wrong_flag.txt]
     block::wrong $cases [block::simulate $cases [list block/alu_out/alu_ctrl.v $block::structural]]
 } -result {{9 {24 1 0 0} {24 0 - -}}}
 
-test block-7 {a byte that is a word stops the reader} -body {
+test block-10 {a byte that is a word stops the reader} -body {
     block::read_cases $block::cases/byte_word.txt
 } -returnCodes error -result "$block::cases/byte_word.txt:8: C3x is not a byte in hex"
 
-test block-8 {a case short of a column stops the reader} -body {
+test block-11 {a case short of a column stops the reader} -body {
     block::read_cases $block::cases/short_line.txt
 } -returnCodes error -result "$block::cases/short_line.txt:8: 10 fields where a case has 11"
 
-test block-9 {an unknown operation stops the reader} -body {
+test block-12 {an unknown operation stops the reader} -body {
     block::read_cases $block::cases/unknown_op.txt
 } -returnCodes error -result "$block::cases/unknown_op.txt:8: unknown operation SUBB"
 
-test block-10 {a flag that is no level stops the reader} -body {
+test block-13 {a flag that is no level stops the reader} -body {
     block::read_cases $block::cases/flag_word.txt
 } -returnCodes error -result "$block::cases/flag_word.txt:8: flag x is neither 0, 1 nor -"
 
-test block-11 {an empty case file stops the reader} -body {
+test block-14 {an empty case file stops the reader} -body {
     block::read_cases $block::cases/empty.txt
 } -returnCodes error -result "$block::cases/empty.txt: no case"
 
-test block-12 {a missing netlist fails} -body {
+test block-15 {a missing netlist fails} -body {
     block::simulate $block::isa [list [file join $block::folder absent.v]]
 } -returnCodes error -result "[file join $block::folder absent.v]: no such netlist"
 
-test block-13 {a netlist without alu_out fails to compile} -body {
+test block-16 {a netlist without alu_out fails to compile} -body {
     block::simulate $block::isa [list block/alu_out/alu_ctrl.v]
 } -returnCodes error -match glob -result "*alu_ctrl.v does not compile:*"
 
