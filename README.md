@@ -203,8 +203,9 @@ block/alu_out/config.mk are the ones that matter.
 The cells' pins lie on the frame's tracks, horizontal (Metal1, Metal3,
 Metal5) every 0.42 um from 0.21 um and vertical (Metal2, Metal4) every
 0.48 um from 0.24 um, counted from the origin of the rows. The platform's
-own tracks miss them, so tracks.tcl reads the first row's origin and lays
-every routing layer on that grid.
+own tracks miss them, so tracks.tcl reads the first row's origin and the
+frame's numbers and lays every routing layer on that grid. tests/block.test
+holds the routed block's tracks to it.
 
 `tapcell -distance` is not the pitch of the taps within a row, so check the
 value against LU.a and LU.b in the kit's DRC of the routed block. A distance
