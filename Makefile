@@ -16,7 +16,8 @@ CDL_OK := $(CELLS:%=build/cdl/%.ok)
 
 export PDK_ROOT PDK
 
-.PHONY: all layout extract characterise cells lef lib verilog check-cdl block test signoff tests clean
+.PHONY: all layout extract characterise cells lef lib verilog check-cdl block test signoff tests clean \
+	venv model-test model-unit model-rtl model-top model-routed
 
 CHARACTERISED := jms_mux2_1 jms_mux2_2 jms_csmux_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -138,6 +139,36 @@ $(BLOCK_FINAL) &: $(BLOCK_BUILD)/alu_ctrl.v $(BLOCK_BUILD)/alu_out.v $(wildcard 
 	    $(BLOCK_BUILD)/flow/logs/ihp-sg13g2/alu_out/base/5_2_route.log
 	@for file in $(notdir $(BLOCK_FINAL)); do cp $(BLOCK_RESULTS)/$$file $(BLOCK_BUILD)/ || exit 1; done
 
+# the reference-model tests run in a virtual environment of pinned packages
+VENV := build/venv
+MODEL_PYTHON := $(VENV)/bin/python
+MODEL_RUN = $(MODEL_PYTHON) tests/model/simulate.py
+
+venv: $(VENV)/ok
+
+$(VENV)/ok: tests/model/requirements.txt
+	@echo "install the model tests' packages"
+	@rm -rf $(VENV)
+	@python3 -m venv $(VENV) || { echo "error: python3 -m venv failed"; exit 1; }
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check -r tests/model/requirements.txt \
+	    || { echo "error: the packages of tests/model/requirements.txt did not install"; exit 1; }
+	@touch $@
+
+# the model alone, then the block's RTL, structural top and routed netlist
+model-test: model-unit model-rtl model-top model-routed
+
+model-unit: | $(VENV)/ok
+	@$(MODEL_PYTHON) -m pytest -v -p no:cacheprovider --basetemp=build/tests/pytest tests/model
+
+model-rtl: | $(VENV)/ok
+	@$(MODEL_RUN) rtl
+
+model-top: $(BLOCK_BUILD)/alu_out.v | $(VENV)/ok
+	@$(MODEL_RUN) top
+
+model-routed: $(BLOCK_FINAL) | $(VENV)/ok
+	@$(MODEL_RUN) routed
+
 # sign-off, then the project's own tests; each step prints its time
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory layout || exit $$?; \
@@ -151,7 +182,9 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit $$?; \
 	    echo "step sign-off: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; tclsh tests/run.tcl || status=$$?; \
-	    echo "step tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	    echo "step tests: $$(( $$(date +%s) - start )) s"; \
+	    start=$$(date +%s); $(MAKE) --no-print-directory --output-sync=target -j$(JMS_JOBS) model-test || status=$$?; \
+	    echo "step model tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all block
 	$(SIGNOFF) run signoff/jms.toml
