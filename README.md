@@ -32,17 +32,20 @@ jms_tap_1 within 20 um of every device (LU.a, LU.b).
 ## Building
 
 You need the tools of the machine image on PATH (Magic 8.3, netgen, ngspice,
-KLayout, Icarus Verilog, Tcl 8.6, Yosys and OpenROAD), OpenROAD-flow-scripts
+KLayout, Icarus Verilog, Tcl 8.6, Yosys, OpenROAD and Python 3.11), OpenROAD-flow-scripts
 under `FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under
 `PDK_ROOT` (default /opt/pdk). Sign-off needs `signoff`, the sign-off command installed on the
-machine. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+machine. The model tests install cocotb and pytest, at the versions of
+tests/model/requirements.txt, from PyPI into build/venv the first time they
+run (`make venv`). Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell under build/: GDS and Magic views, the cell and library LEF, the extracted netlists (with those of the kit cells that the kitcmp and csel benches and the sizing study place), Liberty at the three corners and the Verilog models, after checking each schematic |
 | `make block` | places and routes the block block/alu_out with the library's cells, in build/block |
-| `make test` | builds, runs the block flow and `signoff run signoff/jms.toml` whole, runs the project's tests, and closes on a line `N passed, N failed` |
+| `make test` | builds, runs the block flow and `signoff run signoff/jms.toml` whole, runs the project's tests, which print a line `N passed, N failed`, and then the model tests |
+| `make model-test` | runs the reference model's tests and the block against it (see The block's function) |
 
 The committed views are lef/jms.lef, lib/jms_CORNER.lib and verilog/jms.v.
 After a change, refresh them with `make lef`, `make lib` and `make verilog`
@@ -242,10 +245,81 @@ cell as now drawn and that its GDS passes the kit's DRC and LVS. It leaves
 the density rules out, so the block draws no Activ or Metal1 fill of its
 own, and a block of yours that must meet the kit's whole-die density
 minimums needs the kit's fill scripts.
-tests/block.test runs a fixed list of cases of ADD, ADDC, DA A and the
-16+8 add, written from the 8051 instruction set, on the RTL with the
-structural top and on the routed netlist, under Icarus with the library's
-and the kit's models.
+tests/block.test also runs a short list of cases of ADD, ADDC, DA A and the
+16+8 add on the structural top and on the routed netlist, from the Tcl test
+harness.
+
+## The block's function
+
+The block registers its inputs on the rising edge of clk, and the bus and
+the flags follow from the registers within the cycle. op selects the
+operation.
+
+| op | Operation | bus | cy | ac, ov |
+|---|---|---|---|---|
+| 0 | ADD | a + b | carry out of bit 7 | carry out of bit 3, overflow |
+| 1 | ADDC | a + b + cy_in | carry out of bit 7 | carry out of bit 3, overflow |
+| 2 | DA A | a, decimal-adjusted by ac_in and cy_in | CY of DA A | not defined |
+| 3 | 16+8 add | the low byte of {h, b} + a while hi is 0, the high byte while hi is 1 | not defined | not defined |
+
+model/alu_out.py is the reference model, written from the 8051 instruction
+set's ADD, ADDC and DA A and from section IV of "Predictable, Low-power
+Arithmetic Logic Unit for the 8051 Microcontroller using Asynchronous Logic"
+(the upper byte incremented by the carry out of the low byte).
+
+| Function | Returns |
+|---|---|
+| `add(a, b, carry)` | the sum, CY, AC and OV |
+| `add16(word, byte)` | the 16-bit sum |
+| `decimal_adjust(a, ac, cy)` | the adjusted byte and CY |
+| `alu_out(op, a, b, h, cy_in, ac_in, hi)` | bus, cy, ac and ov as the block gives them, with None for a flag that is not defined |
+
+DA A corrects the high digit as it stands after the low correction, and a
+carry out of either correction sets CY but never clears it. These are the
+points where a model copied from a summary of the instruction set goes
+wrong, so tests/cases/model/named_cases.txt names a case for each of them,
+with the flag cases of ADD and ADDC and the carry boundaries of the 16+8 add.
+
+`make model-test` runs the model's own tests under pytest, and then the
+cocotb testbench tests/model/alu_out_tb.py under Icarus on three netlists at
+once, comparing every output with the model in every clock cycle. An
+unknown or floating bus bit counts as wrong.
+
+| Netlist | Sources | Target |
+|---|---|---|
+| RTL | block/alu_out/alu_out.v and alu_ctrl.v | `make model-rtl` |
+| Structural top | alu_ctrl.v and build/block/alu_out.v, with verilog/jms.v and the kit's models | `make model-top` |
+| Routed | build/block/6_final.v, with the same models | `make model-routed` |
+
+| Test | Cases |
+|---|---|
+| named_cases | the 30 named cases, checked against the case file and the model |
+| addc_exhaustive | ADDC for every a, b and cy_in (131,072) |
+| add_seeded | 4,096 ADDs from seed 8051, each with a cy_in that ADD must ignore |
+| da_exhaustive | DA A for every a, ac_in and cy_in (1,024) |
+| add16_seeded | 20,000 16+8 adds from seed 8051, each read on both bytes; the first 514 carry or just miss carrying out of the low byte for every high byte |
+
+Every input that an operation does not use is drawn from the seed as well,
+so a netlist that reads one fails. The model's own tests check it against
+an independent sum: the add with its flags against the signed and unsigned
+sums for every input, the add followed by DA A against the decimal sum of
+every pair of two-digit numbers, and the 16+8 add against a 16-bit sum.
+
+Two wiring faults are planted by sign-off in a copy of the project, each a
+patch of top.tcl under tests/faults/, and `make model-top` must fail on each
+with cases wrong.
+
+| Fault | Planted bug | Caught by |
+|---|---|---|
+| block_swapped_data | A0 and A1 of bit 5's jms_mux2_1 swapped | every test |
+| csmux_same_sense | S_N of bit 2's jms_csmux_2 tied to the net of S | named_cases and add16_seeded, through the x that the cell's model gives for an equal pair |
+
+The model tests step of .ci/run on commit a3c9747, on two cores
+(`taskset -c 0,1`), took 103 s, running two at a time the model's pytest
+tests (2 s) and the testbench on the RTL (33 s), the structural top (30 s)
+and the routed netlist (38 s). Sign-off's
+faults group took 113 s of the same run, for one clean and two planted runs
+of `make model-top` and the layout fault of jms_mux2_1.
 
 ## Liberty and Verilog
 
