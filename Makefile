@@ -6,7 +6,8 @@ MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 SIGNOFF ?= signoff
 FLOW_HOME ?= /opt/orfs/flow
-JMS_JOBS ?= $(shell nproc)
+# nproc answers OMP_NUM_THREADS, which .ci/run sets to 1 for ngspice, so ask without it
+JMS_JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 CELLS := jms_mux2_1 jms_mux2_2 jms_tap_1 jms_csmux_2
 GDS := $(CELLS:%=build/gds/%.gds)
