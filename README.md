@@ -314,12 +314,14 @@ with cases wrong.
 | block_swapped_data | A0 and A1 of bit 5's jms_mux2_1 swapped | every test |
 | csmux_same_sense | S_N of bit 2's jms_csmux_2 tied to the net of S | named_cases and add16_seeded, through the x that the cell's model gives for an equal pair |
 
-The model tests step of .ci/run on commit a3c9747, on two cores
-(`taskset -c 0,1`), took 103 s, running two at a time the model's pytest
-tests (2 s) and the testbench on the RTL (33 s), the structural top (30 s)
-and the routed netlist (38 s). Sign-off's
-faults group took 113 s of the same run, for one clean and two planted runs
-of `make model-top` and the layout fault of jms_mux2_1.
+The model tests step of .ci/run on commit ad365b8, on two cores
+(`taskset -c 0,1`), took 118 s, running two at a time the model's pytest
+tests (2 s) and the testbench on the RTL (63 s), the structural top (75 s)
+and the routed netlist (54 s). Sign-off's faults group took 141 s of the
+same run, for one clean and two planted runs of `make model-top` and the
+layout fault of jms_mux2_1. Times on this machine vary from run to run: the
+same steps of an earlier run, with the testbench runs one after another,
+took 33, 30 and 38 s.
 
 ## Liberty and Verilog
 
