@@ -316,7 +316,7 @@ with cases wrong.
 
 The model tests step of .ci/run on commit ad365b8, on two cores
 (`taskset -c 0,1`), took 118 s, running two at a time the model's pytest
-tests (2 s) and the testbench on the RTL (63 s), the structural top (75 s)
+tests (3 s) and the testbench on the RTL (63 s), the structural top (75 s)
 and the routed netlist (54 s). Sign-off's faults group took 141 s of the
 same run, for one clean and two planted runs of `make model-top` and the
 layout fault of jms_mux2_1. Times on this machine vary from run to run: the
