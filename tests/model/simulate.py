@@ -32,6 +32,10 @@ class RunError(Exception):
     pass
 
 
+def run_folder(netlist, folder=None):
+    return Path(folder or ROOT / "build" / "model" / netlist).resolve()
+
+
 def read_results(path, tests):
     """Failed tests as {name: message}; a test missing or run twice is failed too."""
     path = Path(path)
@@ -68,7 +72,7 @@ def simulate(netlist, tests=TESTS, folder=None, sources=None):
     for source in sources:
         if not source.is_file():
             raise RunError(f"{source}: no such file")
-    folder = Path(folder or ROOT / "build" / "model" / netlist).resolve()
+    folder = run_folder(netlist, folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     from cocotb_tools.runner import get_runner
@@ -120,7 +124,7 @@ def main(arguments=None):
     for name in tests:
         print(f"  {'FAIL' if name in failed else 'pass'} {name}" + (f": {failed[name]}" if name in failed else ""))
     if failed:
-        log = Path(options.folder or ROOT / "build" / "model" / options.netlist) / "simulate.log"
+        log = run_folder(options.netlist, options.folder) / "simulate.log"
         errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if " ERROR " in line]
         for line in errors[:20]:
             print(f"  {line}")
