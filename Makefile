@@ -17,7 +17,7 @@ CDL_OK := $(CELLS:%=build/cdl/%.ok)
 
 export PDK_ROOT PDK
 
-.PHONY: all layout extract characterise cells lef lib verilog check-cdl block test signoff tests clean \
+.PHONY: all layout extract characterise cells lef lib verilog brackets check-cdl block test signoff tests clean \
 	venv model-test model-unit model-rtl model-top model-routed
 
 CHARACTERISED := jms_mux2_1 jms_mux2_2 jms_csmux_2
@@ -67,6 +67,13 @@ lib: $(LIBS)
 
 verilog: build/verilog/jms.v
 	cp build/verilog/jms.v verilog/jms.v
+
+# committed search starts: refresh from the last sign-off run after a change
+# that moves a rate, then write the deck again and commit both
+brackets:
+	tclsh benches/search/search.tcl refresh csel benches/csel/brackets.txt build/signoff/jms/spec/csel library kit
+	@mkdir -p build
+	tclsh benches/csel/deck.tcl > build/csel.sp && mv build/csel.sp benches/csel/csel.sp
 
 cells: $(GDS)
 

@@ -1,5 +1,7 @@
 # Carry-select column bench
 
+source benches/search/search.tcl
+
 set cases tests/cases/csel
 set folder [file join [tcltest::temporaryDirectory] csel]
 file delete -force $folder
@@ -132,109 +134,21 @@ test csel-18 {the committed deck is the generator's output} -body {
     expr {"$built\n" eq $committed}
 } -result 1
 
-test csel-19 {the generator stops without its search script} -body {
+test csel-19 {the generator stops without its bracket fixture} -body {
     set copy [file join $folder generator]
     file delete -force $copy
-    file mkdir $copy
-    file copy benches/csel/deck.tcl $copy
-    list [catch {exec tclsh [file join $copy deck.tcl] 2>@1} output] \
+    file mkdir $copy/benches/csel $copy/benches/search
+    file copy benches/csel/deck.tcl $copy/benches/csel
+    file copy benches/search/search.tcl $copy/benches/search
+    list [catch {exec tclsh [file join $copy benches csel deck.tcl] 2>@1} output] \
         [string map [list $copy DIR] [lindex [split $output \n] 0]]
-} -result {1 {deck: cannot read DIR/search.ngs}}
+} -result {1 {search: cannot read the bracket fixture DIR/benches/csel/brackets.txt}}
 
-# Search against a hand calculation
-
-# highest and lowest output of an RC low-pass in the periodic steady state of
-# a square wave with straight ramps, from the exact response to each straight
-# piece of the input
-proc rc_piece {start level slope tau time} {
-    expr {$level + $slope * ($time - $tau) + ($start - $level + $slope * $tau) * exp(-$time / $tau)}
-}
-
-proc rc_highest {rate tau ramp vdd} {
-    set period [expr {1.0 / $rate}]
-    set slope [expr {$vdd / $ramp}]
-    set plateau [expr {$period / 2 - $ramp}]
-    set v 0.0
-    for {set count 0} {$count < 200} {incr count} {
-        set start $v
-        set v [rc_piece $v 0 $slope $tau $ramp]
-        set v [rc_piece $v $vdd 0 $tau $plateau]
-        set top $v
-        set highest $v
-        for {set step 1} {$step <= 200} {incr step} {
-            set highest [expr {max($highest, [rc_piece $top $vdd -$slope $tau [expr {$ramp * $step / 200.0}]])}]
-        }
-        set v [rc_piece $v $vdd -$slope $tau $ramp]
-        set v [rc_piece $v 0 0 $tau $plateau]
-        if {abs($v - $start) < 1e-12} break
-    }
-    return $highest
-}
-
-# highest rate at which the output reaches 90% of the supply, by bisection
-proc rc_rate {tau ramp vdd} {
-    set low [expr {0.1 / $tau}]
-    set high [expr {1.0 / $tau}]
-    for {set count 0} {$count < 40} {incr count} {
-        set rate [expr {sqrt($low * $high)}]
-        if {[rc_highest $rate $tau $ramp $vdd] >= 0.9 * $vdd} {set low $rate} else {set high $rate}
-    }
-    return $low
-}
-
-test csel-20 {hand calculation meets the closed form without ramps} -body {
-    set rate [rc_rate 100e-12 1e-15 1.2]
-    set closed [expr {1 / (4 * 100e-12 * 0.5 * log(9.0))}]
-    expr {abs($rate / $closed - 1) < 1e-4}
-} -result 1
-
-test csel-21 {search on first-order columns brackets the hand calculation} -body {
-    set run [file join $folder toy]
-    file delete -force $run
-    file mkdir $run
-    set channel [open benches/csel/csel.sp]
-    set bench [read $channel]
-    close $channel
-    set channel [open benches/csel/search.ngs]
-    set search [read $channel]
-    close $channel
-    set channel [open $cases/toy_columns.sp]
-    set toy [read $channel]
-    close $channel
-
-    # the bench's parameters, the toy columns and the bench's search
-    set params {}
-    set inside 0
-    foreach line [split $bench \n] {
-        if {[string match .subckt* $line]} {set inside 1}
-        if {!$inside && [regexp {^\.(param|csparam) } $line]} {lappend params $line}
-        if {[string match .ends* $line]} {set inside 0}
-    }
-    set deck [join [list "* csel search on first-order columns" ".param vdd=1.2" {*}$params $toy $search ".end"] \n]
-    set channel [open [file join $run deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set channel [open [file join $run .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    exec sh -c "cd '$run' && ngspice -b deck.sp > run.log 2>&1"
-    lassign [csel_figures [file join $run run.log]] code output
-    if {$code != 0} {error $output}
-    regexp -line {^toggle_ghz = (\S+)$} $output -> library
-    regexp -line {^kit_toggle_ghz = (\S+)$} $output -> kit
-    set channel [open [file join $run run.log]]
-    set log [read $channel]
-    close $channel
-    regexp -line {^library_fail_ghz = (\S+)$} $log -> library_fail
-    regexp -line {^kit_fail_ghz = (\S+)$} $log -> kit_fail
-
-    set library_hand [expr {[rc_rate 100e-12 20e-12 1.2] / 1e9}]
-    set kit_hand [expr {[rc_rate 150e-12 20e-12 1.2] / 1e9}]
-    puts [format "toy columns: library %.4f to %.4f GHz (hand %.4f), kit %.4f to %.4f GHz (hand %.4f)" \
-        $library $library_fail $library_hand $kit $kit_fail $kit_hand]
-    list [expr {$library <= $library_hand * 1.002 && $library_fail >= $library_hand * 0.998}] \
-        [expr {$kit <= $kit_hand * 1.002 && $kit_fail >= $kit_hand * 0.998}]
-} -result {1 1}
+# Committed brackets
+test csel-20 {the committed brackets lie within 1% of the last sign-off run's} -body {
+    set folders [glob -nocomplain -type d -directory build/signoff/jms/spec/csel *]
+    search::stale benches/csel/brackets.txt csel $folders {library kit}
+} -result {}
 
 # Sizing study driver
 source benches/csel/study.tcl

@@ -1,92 +1,115 @@
 # Carry-select column bench deck
 #
-# Writes benches/csel/csel.sp from this file and benches/csel/search.ngs:
+# Writes benches/csel/csel.sp:
 #     tclsh benches/csel/deck.tcl > benches/csel/csel.sp
 
 namespace eval deck {
     variable here [file dirname [file normalize [info script]]]
     variable bits 8
 
-    # column: side of the comparison
+    # search id: side of the comparison
     variable columns {
         l library
         k kit
     }
 }
-
-proc deck::search_script {} {
-    variable here
-    set path [file join $here search.ngs]
-    if {[catch {open $path} channel]} {
-        error "deck: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return [string trimright $text \n]
-}
+source [file join $deck::here .. search search.tcl]
 
 # data levels of bit n: even bits hold A0 low and A1 high, odd bits the opposite
 proc deck::data {bit} {
     expr {$bit % 2 == 0 ? "0 vdd" : "vdd 0"}
 }
 
-proc deck::column {id side} {
+proc deck::outputs {name} {
+    variable bits
+    set outputs {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend outputs out_${name}_$bit
+    }
+    return $outputs
+}
+
+# one copy of a column, every node and instance named after it (la, lb, ka, kb)
+proc deck::column {name side} {
     variable bits
     set lines {}
     set down {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {lappend down $bit}
 
-    lappend lines "VFIRST_$id first_$id 0 PULSE(0 {vdd} {start} {ramp} {ramp} {0.5/fa_$id-ramp} {1/fa_$id})"
-    lappend lines "VSECOND_$id second_$id 0 PULSE(0 {vdd} {switch_$id} {ramp} {ramp} {0.5/fb_$id-ramp} {1/fb_$id})"
-    lappend lines "BIN_$id in_$id 0 V = time < switch_$id ? v(first_$id) : v(second_$id)"
-    lappend lines "XFEED_$id a_$id in_$id vdd 0 sg13g2_inv_4"
+    lappend lines "XFEED_$name a_$name in_$name vdd 0 sg13g2_inv_4"
     # the library's select comes in both senses, each on its own strap
     if {$side eq "library"} {
-        lappend lines "XDRV_$id s_$id sn_$id a_$id vdd 0 csel_enbuf"
+        lappend lines "XDRV_$name s_$name sn_$name a_$name vdd 0 csel_enbuf"
         set straps {s sn}
         set cell jms_csmux_2
     } else {
-        lappend lines "XDRV_$id s_$id a_$id vdd 0 sg13g2_buf_8"
+        lappend lines "XDRV_$name s_$name a_$name vdd 0 sg13g2_buf_8"
         set straps {s}
         set cell sg13g2_mux2_1
     }
     foreach strap $straps {
-        lappend lines "XSTRAP[string toupper $strap]_$id ${strap}_$id [join [lmap bit $down {string cat ${strap}_${id}_ $bit}]] csel_strap"
+        lappend lines "XSTRAP[string toupper $strap]_$name ${strap}_$name [join [lmap bit $down {string cat ${strap}_${name}_ $bit}]] csel_strap"
     }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set selects [join [lmap strap $straps {string cat ${strap}_${id}_ $bit}]]
-        lappend lines "XM_${id}_$bit out_${id}_$bit [deck::data $bit] $selects vdd 0 $cell"
+        set selects [join [lmap strap $straps {string cat ${strap}_${name}_ $bit}]]
+        lappend lines "XM_${name}_$bit out_${name}_$bit [deck::data $bit] $selects vdd 0 $cell"
     }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines "XLOAD_${id}_$bit z_${id}_$bit out_${id}_$bit 0 vdd 0 sg13g2_einvn_4"
-        lappend lines "CBUS_${id}_$bit z_${id}_$bit 0 {bus_c}"
+        lappend lines "XLOAD_${name}_$bit z_${name}_$bit out_${name}_$bit 0 vdd 0 sg13g2_einvn_4"
+        lappend lines "CBUS_${name}_$bit z_${name}_$bit 0 {bus_c}"
     }
     return $lines
 }
 
+# the search's settings: two copies of each column and the skew of the library's first
+proc deck::settings {} {
+    variable here
+    variable columns
+    set searches {}
+    dict for {id side} $columns {
+        lappend searches [dict create id $id name $side input a_${id}a \
+            sources [list in_${id}a in_${id}b] \
+            outputs [list [deck::outputs ${id}a] [deck::outputs ${id}b]]]
+    }
+    set measures {
+        {* skew of the select pair at the driver and at the far bit, S_N less S}
+        {* The feed inverts, so S falls after a rising square wave and rises after a falling one.}
+        {foreach node s_la sn_la s_la_0 sn_la_0}
+        {  meas tran s_fall_$node when v($node)=$&half cross=1 td=$&rise_from}
+        {  meas tran s_rise_$node when v($node)=$&half cross=1 td=$&fall_from}
+        end
+    }
+    set figures {
+        {let skew_driver_s_rise_ps = (tran1.s_rise_sn_la - tran1.s_rise_s_la) * 1e12}
+        {let skew_driver_s_fall_ps = (tran1.s_fall_sn_la - tran1.s_fall_s_la) * 1e12}
+        {let skew_far_s_rise_ps = (tran1.s_rise_sn_la_0 - tran1.s_rise_s_la_0) * 1e12}
+        {let skew_far_s_fall_ps = (tran1.s_fall_sn_la_0 - tran1.s_fall_s_la_0) * 1e12}
+    }
+    set report [lmap name {skew_driver_s_rise_ps skew_driver_s_fall_ps skew_far_s_rise_ps skew_far_s_fall_ps} {
+        string cat "echo \"$name = \$&$name\""
+    }]
+    dict create bench csel searches $searches \
+        brackets [search::read_brackets [file join $here brackets.txt]] \
+        settle_measures $measures settle_figures $figures report $report
+}
+
 proc deck::main {} {
     variable columns
-    variable bits
+    set settings [deck::settings]
     set out {}
     lappend out "* csel: carry-select column of the library against the kit's, toggle rate by search"
-    lappend out {* Generated by benches/csel/deck.tcl from it and benches/csel/search.ngs; edit those.
+    lappend out {* Generated by benches/csel/deck.tcl with benches/search/search.tcl and the
+* brackets of benches/csel/brackets.txt; edit those.
 * Until jms_enbuf_8, jms_tinv_4 and jms_slice8 exist, the library column is driven
 * by csel_enbuf, the candidate schematic of jms_enbuf_8, each XN is loaded by the
 * input of sg13g2_einvn_4 in place of jms_tinv_4, and each strap is csel_strap, an
 * RC ladder from the Metal4 values of the kit's flow.  The kit column is
-* sg13g2_buf_8 with eight sg13g2_mux2_1 on the same strap and loads.  Each column's
-* input runs at one rate and then at another, so that every transient tries two
-* rates of each search.}
+* sg13g2_buf_8 with eight sg13g2_mux2_1 on the same strap and loads.  Each column
+* is placed twice, and both copies start from rest in every transient, one at
+* each of the two rates that the transient tries.}
     lappend out ""
-    lappend out ".param [join [lmap {id what} $columns {string cat fa_ $id =1g \x20 fb_ $id =1g}]]"
-    lappend out {.param ramp=20p start=100p periods=3
-.param strap_r_per_um=0.631 strap_c_per_um=0.166f bit_pitch=3.78 strap_um=35
+    lappend out {.param strap_r_per_um=0.631 strap_c_per_um=0.166f bit_pitch=3.78 strap_um=35
 .param bus_c=43f
-.param switch_l={start + periods/fa_l} switch_k={start + periods/fa_k}
-.csparam supply={vdd}
-.csparam ramp={ramp}
-.csparam start={start}
-.csparam periods={periods}
 
 * Supply
 VDD vdd 0 {vdd}
@@ -133,12 +156,16 @@ C1 b1 0 {strap_c_per_um*bit_pitch}
 R1 b1 b0 {strap_r_per_um*bit_pitch}
 C0 b0 0 {strap_c_per_um*bit_pitch/2}
 .ends}
+    lappend out "" "* Square waves, one for each copy, and the temperature probe of the search"
+    lappend out {*}[search::sources $settings]
     dict for {id side} $columns {
-        lappend out "" "* [string totitle $side] column: two square waves one after the other, the cell that stands for the carry out,"
-        lappend out "* driver, strap, bits and the bus drivers that load them, each on the bus line's capacitance"
-        lappend out {*}[deck::column $id $side]
+        foreach copy {a b} {
+            lappend out "" "* [string totitle $side] column, copy $copy: the cell that stands for the carry out, driver,"
+            lappend out "* strap, bits and the bus drivers that load them, each on the bus line's capacitance"
+            lappend out {*}[deck::column $id$copy $side]
+        }
     }
-    lappend out "" [deck::search_script] "" ".end"
+    lappend out "" {*}[search::control $settings] "" ".end"
     puts [join $out \n]
 }
 

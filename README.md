@@ -159,8 +159,12 @@ sg13g2_mux2_1, both columns in one deck, by the search of the architecture,
 and prints `csel.toggle_ghz` and `csel.kit_ratio` at every corner. Until
 jms_enbuf_8, jms_tinv_4 and jms_slice8 exist, its library column is driven by
 a candidate driver held in the deck, so the specification's rows, which are
-held on the slice, stay in signoff/pending. Its README describes the columns
-and the search, and doc/studies/csel_sizing.rst gives the sizing study.
+held on the slice, stay in signoff/pending. Its README describes the columns,
+and doc/studies/csel_sizing.rst gives the sizing study. The toggle-rate
+search is one part, benches/search/search.tcl, that every toggle-rate bench
+takes into its deck. Each bench starts the search from the brackets of its
+last run, committed beside it, and `make brackets` refreshes them after a
+change that moves a rate.
 
 ## The routed block
 
