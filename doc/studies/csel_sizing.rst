@@ -26,17 +26,26 @@ The result
 ----------
 
 With the drawn cell and the candidate driver of 34 fingers (first 8, gate 5,
-middle 5, output 8), the column meets both binding rows at every corner
-(run csel_extr_d34 below):
+middle 5, output 8), the column meets both binding rows at every corner. The
+figures are those of ``signoff run signoff/jms.toml`` on commit 9498d7c, with
+the shared search of benches/search:
 
 ===============  ========  ========  =====
 Corner           Library   Kit       Ratio
                  (GHz)     (GHz)
 ===============  ========  ========  =====
-typ_1p20V_25C    4.478     3.708     1.208
-slow_1p08V_125C  2.949     2.306     1.279
-fast_1p32V_m40C  6.835     5.802     1.178
+typ_1p20V_25C    4.450     3.711     1.199
+slow_1p08V_125C  2.954     2.307     1.281
+fast_1p32V_m40C  6.890     5.774     1.193
 ===============  ========  ========  =====
+
+The run csel_extr_d34 below, made with the earlier search, gave 4.478, 2.949
+and 6.835 GHz for the library and 1.208, 1.279 and 1.178 for the ratio. The
+earlier search judged the first rate of each transient one period after rest,
+where the library's outputs still swung closer to the rails than they do once
+the column has run for a few periods. At the typical corner that put the
+library 0.6% high, and the two judgements of one bracket moved the rest by up
+to 0.8% either way.
 
 The stretch ratio of 1.4 is missed. The rows stay pending in any case,
 because the specification holds them on jms_slice8, and the driver and the
@@ -49,7 +58,9 @@ How the figures were made
 -------------------------
 
 Every figure below comes from benches/csel/study.tcl, which runs the bench's
-deck with plain ngspice at the corner's models, supply and temperature. Each
+deck with plain ngspice at the corner's models, supply and temperature. The
+runs before commit 9498d7c used the earlier search, which judged the two rates
+of a transient differently (benches/search/README.rst). Each
 run is named by its output folder under build/, with the commit whose deck
 and cell it ran and the options that differ from the defaults. Where a run
 sets the driver, its settings replace the deck's own. Unless a table says
@@ -60,8 +71,10 @@ otherwise, the kit's cells are the netlists that ``signoff extract`` writes
 Netlist        What it holds
 =============  ==============================================================
 study          study_csmux.sp, with the finger count as a parameter. Its
-               fingers are ng devices that share their inner node, and the
-               kit's model gives them no more junction than that implies.
+               fingers are ng devices that share their inner node. Since
+               commit 9498d7c each device carries the drawn cell's diffusion
+               areas and perimeters, and before it the kit's model gave every
+               finger contacted diffusion on both sides.
 schematic      the committed schematic, one stack a finger, with the junction
                that the kit's model assumes for a lone device
 extracted      the drawn cell as ``signoff extract`` writes it, with its
@@ -142,9 +155,46 @@ S and S_N wiring                        1.18, 1.32   0.57, 0.57
 
 The relaid cell is faster than the schematic, because the kit's model gives
 each lone device of the schematic the junction of a device with its own
-contacts on both sides. It costs 2% against the study netlist at the slow
-corner. Its data fall energies are negative (doc/characterisation.rst), which
+contacts on both sides. It cost 2% against the study netlist of the time at
+the slow corner. Its data fall energies are negative (doc/characterisation.rst), which
 stands in signoff/pending as a listed miss of a project test.
+
+Study netlist against the drawn cell
+------------------------------------
+
+The study netlist gives each device the diffusion of the drawn cell, a finger
+each: 0.405 um at a rail contact (the mean of the inner and the edge
+contacts), 0.09 um to the uncontacted inner node and 0.19 um to the XN contact
+that two mirrored stacks share. The runs below took the deck of commit
+9498d7c, its driver and study_csmux.sp as it now stands, at every corner.
+csel_study_diffusion ran the study netlist with these sizes (``diffused``) and
+with them set to zero, which gives the model's own junction (``plain``). csel_study_wired added the drawn
+cell's wiring as capacitance to ground (``csmux_output_wire 0.95f
+csmux_select_wire 0.57f``), and csel_study_schematic ran the committed
+schematic. The extracted cell is the sign-off run of 9498d7c.
+
+=======================  ========  ========  ========
+Library netlist          typ       slow      fast
+                         (GHz)     (GHz)     (GHz)
+=======================  ========  ========  ========
+extracted                4.450     2.954     6.890
+study, diffusion sizes   4.575     3.026     7.000
+study, model junction    4.551     2.995     6.936
+study, wiring to ground  4.295     2.835     6.573
+schematic                4.006     2.653     6.237
+=======================  ========  ========  ========
+
+With its diffusion sizes the study netlist now reads 1.6 to 2.8% above the
+extracted cell, against 0.7 to 2.3% above without them. The sizes are closer
+to the layout, but the model's larger junction had stood in for part of the
+wiring that the study netlist lacks. Putting the drawn cell's wiring to ground
+overshoots to 3.5 to 4.6% below. About a fifth of the wiring on S and S_N
+couples them to XN rather than to a static net, which a capacitance to ground
+does not hold. The schematic reads 9.5 to
+10.2% low, because the kit's model gives each of its lone devices contacted
+diffusion on both sides, at XN and at the inner nodes too. A study that sizes
+jms_csmux_2 should therefore take the study netlist with its diffusion sizes
+and allow about 3% for the wiring of the layout.
 
 Column driver
 -------------
