@@ -113,9 +113,10 @@ study gave a five-finger inverting bus driver 1.26 times sg13g2_ebufn_4, hence
 Second review
 -------------
 
-A second review worked five cases by hand from the plan and specification,
-unrated until simulated. Each stays open with the rule its unbuilt part must
-meet and a pending row, the locked limits' own for cases 1, 3, 4 and 5.
+A second review gave five cases from the plan and specification, worked out
+without simulation and unrated until simulated. Each stays open with the rule
+its unbuilt part must meet and a pending row, the locked limits' own for cases
+1, 3, 4 and 5.
 
 ===  ======================================================  =========  =============================================  =====================================
 No.  Failing case                                            Severity   Fix                                            Covered by (status)
@@ -188,7 +189,7 @@ No.  Failing case                                                Severity   Fix 
 3    OMP_NUM_THREADS=1 left ngspice on two threads, with 113 s   medium     ``num_threads=1`` in each run folder's          The characteriser's .spiceinit,
      of CPU in 58 s on a deck of seven jms_mux2_1 copies.                   .spiceinit gives 80 s of CPU in 81 s on that    and the step time of .ci/run
                                                                             deck, covering finding 6 of the plan's review.  (exists)
-4    At 1 fF, a load the scan skipped, the dropped state is      high       The scan adds the lightest load, and that case  tests/second_check.test
+4    At 1 fF, a load the scan left out, the dropped state is     high       The scan adds the lightest load, and that case  tests/second_check.test
      slower on every data fall. A1 to X fall of jms_mux2_1 at               now reads 98.2 ps.                              (second-delay-1), and ``arcs``
      typical, 18.6 ps, read 87.0 against 98.2 ps (80 of 1,764                                                               (both pass)
      points over 5% and 2 ps low).
