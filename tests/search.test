@@ -139,6 +139,15 @@ test search-2 {from the settling run, both brackets hold the hand calculation} -
         [lindex $library 4] [expr {[lindex $library 3] <= 9}]
 } -result {1 1 0 1}
 
+test search-2a {the slowest output sets the rate, first or last of eight} -body {
+    set log [searchtest::run mixed $searchtest::cases/mixed_columns.sp \
+        [dict create bench toy searches $searchtest::toy_searches]]
+    set first [searchtest::result $log library]
+    set last [searchtest::result $log kit]
+    puts "one slow output: first of eight [lrange $first 0 1] GHz, last of eight [lrange $last 0 1] GHz (hand [format %.4f $searchtest::kit_hand])"
+    list [searchtest::holds $first $searchtest::kit_hand] [searchtest::holds $last $searchtest::kit_hand]
+} -result {1 1}
+
 # Search from committed brackets
 test search-3 {a current bracket is confirmed by one transient after the settling run} -body {
     set log [searchtest::run current $searchtest::cases/toy_columns.sp [dict create bench toy \
