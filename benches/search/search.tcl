@@ -418,6 +418,11 @@ proc search::control {settings} {
 
 # Brackets fixture
 
+# decimal notation only, because Tcl also reads nan, inf and hex
+proc search::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # rows of a fixture: corner supply celsius search pass_ghz fail_ghz, a row each
 proc search::read_brackets {path} {
     variable bracket_columns
@@ -440,7 +445,7 @@ proc search::read_brackets {path} {
         }
         lassign $line corner supply celsius search pass fail
         foreach name {supply celsius pass fail} {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [set $name]]} {
+            if {![search::is_number [set $name]]} {
                 error "search: $path:$number: $name is not a number: [set $name]"
             }
         }
@@ -476,6 +481,26 @@ proc search::corners {rows ids} {
     return $corners
 }
 
+# brackets that one corner's run found, as rows of a fixture
+proc search::run_brackets {bench folder names} {
+    set path [file join $folder run.log]
+    set wanted [list supply celsius]
+    foreach name $names {
+        lappend wanted ${name}_pass_ghz ${name}_fail_ghz ${name}_decided
+    }
+    set values [search::read_log $path $bench $wanted]
+    set rows {}
+    foreach name $names {
+        if {[dict get $values ${name}_decided] != 1} {
+            error "search: $path: the $name search is undecided, so it gives no bracket"
+        }
+        lappend rows [dict create corner [file tail $folder] supply [dict get $values supply] \
+            celsius [dict get $values celsius] search $name \
+            pass_ghz [dict get $values ${name}_pass_ghz] fail_ghz [dict get $values ${name}_fail_ghz]]
+    }
+    return $rows
+}
+
 # fixture text from the logs of a bench's last run, one folder a corner
 proc search::fixture_text {bench folders names} {
     variable bracket_columns
@@ -483,16 +508,8 @@ proc search::fixture_text {bench folders names} {
         "# Written by benches/search/search.tcl from the run logs; refresh after a change that moves a rate." \
         "# [join $bracket_columns]"]
     foreach folder [lsort $folders] {
-        set path [file join $folder run.log]
-        set values [search::read_log $path $bench [concat supply celsius \
-            [lmap name $names {string cat $name _pass_ghz}] [lmap name $names {string cat $name _fail_ghz}] \
-            [lmap name $names {string cat $name _decided}]]]
-        foreach name $names {
-            if {[dict get $values ${name}_decided] != 1} {
-                error "search: $path: the $name search is undecided, so it gives no bracket"
-            }
-            lappend lines [join [list [file tail $folder] [dict get $values supply] [dict get $values celsius] \
-                $name [dict get $values ${name}_pass_ghz] [dict get $values ${name}_fail_ghz]]]
+        foreach row [search::run_brackets $bench $folder $names] {
+            lappend lines [join [lmap column $bracket_columns {dict get $row $column}]]
         }
     }
     return [join $lines \n]
@@ -503,25 +520,23 @@ proc search::fixture_text {bench folders names} {
 proc search::stale {path bench folders names {tolerance 0.01}} {
     set committed [dict create]
     foreach row [search::read_brackets $path] {
-        dict set committed [dict get $row corner],[dict get $row search] \
-            [list [dict get $row pass_ghz] [dict get $row fail_ghz]]
+        dict set committed [dict get $row corner],[dict get $row search] $row
     }
     if {[llength $folders] == 0} {
         error "search: no run of the $bench bench to compare $path with"
     }
     set messages {}
     foreach folder [lsort $folders] {
-        set corner [file tail $folder]
-        set found [search::fixture_text $bench [list $folder] $names]
-        foreach line [lrange [split $found \n] 3 end] {
-            lassign $line -> supply celsius name pass fail
-            if {![dict exists $committed $corner,$name]} {
-                lappend messages "$corner $name: no committed bracket, the run found $pass to $fail GHz"
+        foreach row [search::run_brackets $bench $folder $names] {
+            dict with row {}
+            if {![dict exists $committed $corner,$search]} {
+                lappend messages "$corner $search: no committed bracket, the run found $pass_ghz to $fail_ghz GHz"
                 continue
             }
-            lassign [dict get $committed $corner,$name] old_pass old_fail
-            if {abs($pass / $old_pass - 1) > $tolerance || abs($fail / $old_fail - 1) > $tolerance} {
-                lappend messages "$corner $name: committed $old_pass to $old_fail GHz, the run found $pass to $fail GHz"
+            set old_pass [dict get $committed $corner,$search pass_ghz]
+            set old_fail [dict get $committed $corner,$search fail_ghz]
+            if {abs($pass_ghz / $old_pass - 1) > $tolerance || abs($fail_ghz / $old_fail - 1) > $tolerance} {
+                lappend messages "$corner $search: committed $old_pass to $old_fail GHz, the run found $pass_ghz to $fail_ghz GHz"
             }
         }
     }
@@ -551,8 +566,7 @@ proc search::read_log {path bench names} {
         if {[dict exists $values $name]} {
             error "$path: $name is printed twice"
         }
-        # decimal notation only, because Tcl also reads nan, inf and hex
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![search::is_number $value]} {
             error "$path: value for $name is not a number: '$value'"
         }
         dict set values $name $value
