@@ -143,6 +143,7 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
         output [dict get $arc output] groups [lmap state $states {lindex $state 0}] \
         slews [lmap slew $slews {expr {$slew * 1e-9}}] settles $settles loads $loads steps $steps]
     lassign [decks::transient $job] deck edges vectors
+    lassign [decks::held $job] held_deck held_edges held_vectors
     dict set job deck $deck
     dict set job edges $edges
     dict set job vectors $vectors
@@ -152,7 +153,32 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
     dict set job arc $arc
     dict set job corner $corner
     dict set job states $states
+    dict set job held [dict create deck $held_deck edges $held_edges vectors $held_vectors \
+        folder ${folder}_held label "$label, held"]
     return $job
+}
+
+# run jobs and the held deck of each that has one; returns the ngspice
+# seconds of each job, its held deck included
+proc char::run {jobs} {
+    set decks {}
+    set counts {}
+    foreach job $jobs {
+        lappend decks $job
+        if {[dict exists $job held]} {
+            lappend decks [dict get $job held]
+            lappend counts 2
+        } else {
+            lappend counts 1
+        }
+    }
+    set seconds [run::all $decks]
+    set index 0
+    lmap count $counts {
+        set time [tcl::mathop::+ {*}[lrange $seconds $index [expr {$index + $count - 1}]]]
+        incr index $count
+        set time
+    }
 }
 
 # scan deck: every state, the middle, lightest and heaviest loads, three slews
@@ -197,6 +223,20 @@ proc char::results {job} {
             [dict get $job vectors] "[dict get $job label], load [format %.4g $load] pF"]
         incr index
     }
+    set held_datas {}
+    set index 0
+    foreach load [dict get $job loads] load_edges [dict get $job held edges] {
+        set load_datas {}
+        for {set slew_index 0} {$slew_index < [llength $load_edges]} {incr slew_index} {
+            lappend load_datas [measure::read_data \
+                [file join [dict get $job held folder] held_${index}_$slew_index.txt] \
+                [dict get $job held vectors] "[dict get $job label], held, load [format %.4g $load] pF"]
+        }
+        lappend held_datas $load_datas
+        incr index
+    }
+    set loads [dict get $job loads]
+    set lightest [lsearch -exact $loads [tcl::mathfunc::min {*}$loads]]
     set found {}
     set group 0
     foreach state [dict get $job states] {
@@ -221,12 +261,26 @@ proc char::results {job} {
             lappend copies [analyse::copy $data $group $edges $load $vdd $powers \
                 "[dict get $job label], [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
         }
-        set charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] $vdd \
+        set held {}
+        foreach load_datas $held_datas load [dict get $job loads] load_edges [dict get $job held edges] {
+            set results {}
+            foreach data $load_datas edges $load_edges {
+                foreach edge $edges {
+                    lassign $edge tag slew direction start end
+                    if {$tag ne "[string index $direction 0]$group"} {continue}
+                    lappend results {*}[analyse::copy $data $tag [list [list $slew $direction $start $end]] \
+                        $load $vdd $powers \
+                        "[dict get $job label], held, [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
+                }
+            }
+            lappend held $results
+        }
+        set charges [analyse::charge [lindex $datas $lightest] $group [lindex [dict get $job edges] $lightest] $vdd \
             "[dict get $job label], [logic::state_name [lindex $state 0]]"]
-        set result [dict create copies $copies charges $charges]
+        set result [dict create copies $copies held $held charges $charges]
         if {[dict get $job partner] ne ""} {
-            dict set result partner_charges [analyse::charge [lindex $datas 0] $group [lindex [dict get $job edges] 0] \
-                $vdd "[dict get $job label], [logic::state_name [lindex $state 0]]" VINB]
+            dict set result partner_charges [analyse::charge [lindex $datas $lightest] $group \
+                [lindex [dict get $job edges] $lightest] $vdd "[dict get $job label], [logic::state_name [lindex $state 0]]" VINB]
         }
         lappend found $result
         incr group
@@ -251,7 +305,7 @@ proc char::settled {job} {
             [dict get $job corner] [dict get $job states] [lmap slew [dict get $job slews] {expr {$slew * 1e9}}] \
             [lmap settle [dict get $job settles] {expr {2 * $settle}}] [dict get $job loads] [dict get $job steps]]
         if {$scan_slews ne ""} {dict set job scan_slews $scan_slews}
-        set extra [expr {$extra + [lindex [run::all [list $job]] 0]}]
+        set extra [expr {$extra + [lindex [char::run [list $job]] 0]}]
     }
     return [list $job $groups $extra]
 }
@@ -288,7 +342,7 @@ proc char::main {arguments} {
         }
     }
     puts "characterise: [llength $jobs] scan decks and [llength $leakage_jobs] leakage decks on [run::cores] processes"
-    set seconds [run::all [concat $jobs $leakage_jobs]]
+    set seconds [char::run [concat $jobs $leakage_jobs]]
 
     # leakage in every input state, which the energies need too
     variable leakage
@@ -323,7 +377,9 @@ proc char::main {arguments} {
     # keep the state slowest at the middle point, and any other state that is
     # clearly slower at another scanned point; size the windows from the scan
     set table_jobs {}
+    set scanned [dict create]
     foreach {job groups} $scans {
+        dict set scanned "[dict get $job cell] [dict get $job corner] [dict get $job arc pin]" $groups
         set label [dict get $job label]
         set states [dict get $job states]
         set points {}
@@ -340,9 +396,12 @@ proc char::main {arguments} {
                 set delays {}
                 set index 0
                 foreach group $groups {
-                    set result [char::edge [lindex [dict get $group copies] $load_index] $slew $edge "$label, scan"]
+                    foreach history {copies held} {
+                        set result [char::edge [lindex [dict get $group $history] $load_index] $slew $edge "$label, scan"]
+                        lset settle $load_index [expr {max([lindex $settle $load_index], [dict get $result settle] - [decks::ramp [expr {$slew * 1e-9}]])}]
+                    }
+                    set result [char::history $group $load_index $slew $edge "$label, scan"]
                     lappend delays $index [dict get $result delay]
-                    lset settle $load_index [expr {max([lindex $settle $load_index], [dict get $result settle] - [decks::ramp [expr {$slew * 1e-9}]])}]
                     incr index
                 }
                 set slowest [measure::slowest $delays "$label, $edge"]
@@ -365,7 +424,7 @@ proc char::main {arguments} {
             $kept $::slews $settles [char::loads $cell] $steps]
     }
     puts "characterise: [llength $table_jobs] table decks"
-    set seconds [run::all $table_jobs]
+    set seconds [char::run $table_jobs]
     foreach job $table_jobs time $seconds {
         set key "[dict get $job cell] [dict get $job corner]"
         dict set spent $key [expr {[dict get $spent $key] + $time}]
@@ -389,7 +448,7 @@ proc char::main {arguments} {
                     # the slowest kept state at this point gives all three figures
                     set worst ""
                     foreach group $groups {
-                        set result [char::edge [lindex [dict get $group copies] $index] $slew $edge [dict get $job label]]
+                        set result [char::history $group $index $slew $edge [dict get $job label]]
                         if {$worst eq "" || [dict get $result delay] > [dict get $worst delay]} {
                             set worst $result
                         }
@@ -406,20 +465,17 @@ proc char::main {arguments} {
         set listed [expr {[dict exists $figures $key arcs] ? [dict get $figures $key arcs] : {}}]
         lappend listed $entry
 
-        # input capacitance from the lightest copy at the fastest slew
-        set partner [char::partner $arc]
-        dict set figures $key capacitance [dict get $arc pin] \
-            [char::capacitance $groups charges {rise fall} [dict get $job label] [expr {$partner ne ""}]]
+        dict for {pin values} [char::pin_capacitances $arc $groups \
+                [dict get $scanned "$cell $corner [dict get $arc pin]"] [dict get $job label]] {
+            dict set figures $key capacitance $pin $values
+        }
 
-        # The partner's arc is the same edge as the lead's, so it takes the
-        # same tables with the opposite sense.  Its own source gives its
-        # capacitance, and it rises on the lead's fall.
+        # the partner's arc is the same edge as the lead's, with the opposite sense
+        set partner [char::partner $arc]
         if {$partner ne ""} {
             dict set entry pin $partner
             dict set entry sense [logic::opposite [dict get $entry sense]]
             lappend listed $entry
-            dict set figures $key capacitance $partner \
-                [char::capacitance $groups partner_charges {fall rise} "[dict get $job label], $partner" 1]
         }
         dict set figures $key arcs $listed
     }
@@ -460,9 +516,24 @@ proc char::main {arguments} {
     puts [format "characterise: %.1f s in all" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
+# Rise and fall capacitance of an arc's pin and of its partner, from the
+# table's kept states and the scan's states.  A paired pin takes the largest
+# over every state of the scan, because the table may keep only the state in
+# which it draws least.  The partner's own source gives its capacitance, and
+# it rises on the lead's fall.
+proc char::pin_capacitances {arc kept scanned label} {
+    set pin [dict get $arc pin]
+    set partner [char::partner $arc]
+    if {$partner eq ""} {
+        return [dict create $pin [char::capacitance $kept charges {rise fall} $label]]
+    }
+    dict create $pin [char::capacitance $scanned charges {rise fall} "$label, scan" 1] \
+        $partner [char::capacitance $scanned partner_charges {fall rise} "$label, scan, $partner" 1]
+}
+
 # Rise and fall capacitance (pF) of a pin at the fastest slew, from the
-# charges under key of the first kept state, or the largest of every kept
-# state.  Edges names the driven pin's edges that are the pin's rise and fall.
+# charges under key of the first state given, or the largest of every state
+# given.  Edges names the driven pin's edges that are the pin's rise and fall.
 # A paired pin takes the largest, because in each state one pin of the pair
 # gates a branch whose inner node floats and draws little channel charge.
 proc char::capacitance {groups key edges label {largest 0}} {
@@ -487,6 +558,14 @@ proc char::capacitance {groups key edges label {largest 0}} {
         }
     }
     return $result
+}
+
+# The slower of one output edge after a recent input edge and after a long
+# hold, for one state at one load; the recent edge wins on equal delays
+proc char::history {group load_index slew edge label} {
+    set recent [char::edge [lindex [dict get $group copies] $load_index] $slew $edge $label]
+    set held [char::edge [lindex [dict get $group held] $load_index] $slew $edge "$label, held"]
+    expr {[dict get $held delay] > [dict get $recent delay] ? $held : $recent}
 }
 
 # the result of one output edge at one slew among a copy's edges

@@ -169,6 +169,82 @@ proc decks::transient {job} {
     return [list $text $all_edges $vectors]
 }
 
+# points of one input edge from a held level, as a PWL list
+proc decks::held_points {direction slew vdd {inverted 0}} {
+    variable first_edge
+    set from [expr {$direction eq "rise" ? 0 : $vdd}]
+    set to [expr {$direction eq "rise" ? $vdd : 0}]
+    if {$inverted} {lassign [list $to $from] from to}
+    list 0 $from [format %.6e $first_edge] $from [format %.6e [expr {$first_edge + [decks::ramp $slew]}]] $to
+}
+
+# Held deck: for each state a copy whose input rises from a held low and a
+# copy whose input falls from a held high.  Each run starts from the
+# operating point, so inner nodes that float between edges start where
+# leakage leaves them after a long hold.  It runs once for each load and
+# input transition, and changes the sources and loads with alter, because
+# a reset between runs costs more than the run.  Returns the deck, the
+# edges of each run by load and transition as {tag slew direction start
+# end}, and the vectors.
+proc decks::held {job} {
+    variable first_edge
+    set partner ""
+    dict with job {}
+    set sources {}
+    set instances {}
+    set vectors {}
+    set tags {}
+    foreach direction {rise fall} {
+        set pwl "PWL([decks::held_points $direction [lindex $slews 0] $vdd])"
+        set inverted "PWL([decks::held_points $direction [lindex $slews 0] $vdd 1])"
+        set group 0
+        foreach state $groups {
+            set tag [string index $direction 0]$group
+            lassign [decks::copy $cell $ports $pin $state $output $tag $pwl $vdd $partner $inverted] copy_sources copy_instances
+            lappend sources {*}$copy_sources
+            lappend instances {*}$copy_instances
+            lappend vectors "v(in_$tag)" "i(VIN_$tag)" "v(y_$tag)" "i(VDD_$tag)"
+            if {$partner ne ""} {lappend vectors "i(VINB_$tag)"}
+            lappend tags $tag $direction
+            incr group
+        }
+    }
+    set runs {}
+    set all_edges {}
+    set index 0
+    foreach load $loads settle $settles step $steps {
+        set load_edges {}
+        foreach {tag direction} $tags {
+            lappend runs "alter CL_$tag = [format %.6e [expr {$load * 1e-12}]]"
+        }
+        set slew_index 0
+        foreach slew $slews {
+            set end [expr {$first_edge + [decks::ramp $slew] + $settle}]
+            lappend load_edges [lmap {tag direction} $tags {list $tag $slew $direction $first_edge $end}]
+            foreach {tag direction} $tags {
+                lappend runs "alter @VIN_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd] \]"
+                if {$partner ne ""} {
+                    lappend runs "alter @VINB_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd 1] \]"
+                }
+            }
+            set file held_${index}_$slew_index.txt
+            lappend runs "tran [format %.3e [expr {$step / 10}]] [format %.6e [expr {$end + 5 * $step}]] 0 [format %.3e $step]" \
+                "wrdata $file [join $vectors { }]" \
+                "print length(time) [join [lmap vector $vectors {string cat mean( $vector )}] { }] >> $file" \
+                "echo jms-data-end >> $file" "destroy all"
+            incr slew_index
+        }
+        lappend all_edges $load_edges
+        incr index
+    }
+    set text [decks::fill table.sp [dict create \
+        TITLE "$title, held" MODEL $model TEMP $temp OPTIONS [decks::options] NETLIST $netlist \
+        VDD $vdd SOURCES [join $sources "\n"] INSTANCES [join $instances "\n"] \
+        SETTLE [format %.6e [lindex $settles 0]] LOAD [format %.6e [expr {[lindex $loads 0] * 1e-12}]] \
+        RUNS [join $runs "\n"]]]
+    return [list $text $all_edges $vectors]
+}
+
 # DC deck: one copy per full input assignment, each on its own supply; the
 # sum of the currents follows them as a check on the printed values
 proc decks::leakage {job} {

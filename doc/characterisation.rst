@@ -39,15 +39,17 @@ of the supply, as in the kit's Liberty.
 The arcs of a cell follow from its function. For each input pin every state
 of the other inputs that makes the output follow the pin is a side state. A
 scan deck runs every side state of the arc at the first, middle and last input
-transition, each at the lightest, the middle and the heaviest load. The state
+transition, each at the lightest, the middle and the heaviest load, and each
+scanned edge takes the slower of its two histories (see below). The state
 that is slowest at the middle point is kept, and so is any other state that is
 more than 1% slower than every kept state at another scanned point. Each table
 point then takes the slowest kept state. Liberty carries one timing group per
 related pin with no ``when``, so its delay must be that of the slowest state.
 On the mux2 pair both data arcs keep both states, because the other data input
 slows the fall at light loads, and the select arc keeps both because its
-states trade places at slow input transitions. On jms_csmux_2 each data arc
-keeps one state and the select arc both, at every corner.
+states trade places at slow input transitions. On jms_csmux_2 every arc keeps
+one state at every corner. The select arc keeps A0 high and A1 low, in which
+both edges of XN are slowest from a held select.
 
 The table deck holds one copy of the cell for each kept state. Its seven input
 transitions run as successive edges, a rise and then a fall for each, and the
@@ -57,6 +59,28 @@ for its own load's settling time, which is interpolated from the scan, so a
 light load does not wait as long as the heaviest one. An output that is not
 within 2% of its rail at the end of a window stops the analysis, and the deck
 runs again with twice the settling time.
+
+Every edge of the table deck but the first follows a recent edge of the
+opposite sense. A stacked branch that is off leaves the node between its two
+devices floating, and after a recent edge that node still holds the charge
+the edge left there. After a long hold, leakage has emptied it, so the output
+has to charge it as well as the load, and the edge is slower. The select
+arc of jms_csmux_2 shows this most, because each of its edges turns on a
+branch whose inner node floated. Each table and scan deck therefore has a held
+deck beside it. The held deck holds, for each kept state, one copy whose input
+rises from a held low and one whose input falls from a held high. Each run
+starts from the DC operating point of the state before the edge, which is
+where leakage leaves the floating nodes, and applies one edge. The deck runs
+once for each load and input transition and changes its sources and loads with
+``alter`` between runs, because a ``reset`` costs more than a short run. At
+each point each kept state takes the slower of its recent and held edges, and
+the state that is then slowest gives the delay, the transition and the energy.
+
+The tables do not cover a data input that settles shortly before a select edge.
+When A1 falls while S is low, its gate couples the floating node of its branch
+below VSS, and the next S rise of jms_csmux_2 is slower than from a held
+select, by more than 5% at the slow corner (second simulation below). This is
+an open item in signoff/pending.
 
 The decks use a tight truncation error (``trtol=0.5``, ``chgtol=1e-16``) with a
 maximum step of 100 ps. The step stays short wherever a node moves and grows
@@ -88,7 +112,9 @@ Figure                  How it is taken
 ======================  ====================================================
 Pin capacitance         charge drawn from the pin's source over an edge,
                         divided by the supply, at the fastest transition and
-                        the lightest load (rise and fall apart)
+                        the lightest load (rise and fall apart), in the first
+                        kept state, or the largest over every scanned state
+                        for a pin of a legal pair
 Leakage                 supply current of a DC operating point in every
                         input state, times the supply
 Internal energy         supply energy over each edge's window, less the DC
@@ -98,7 +124,7 @@ Internal energy         supply energy over each edge's window, less the DC
 ======================  ====================================================
 
 The fall_power of the data arcs of jms_csmux_2 is negative at every corner,
-down to -3.8 fJ at the fast corner. A rising A0 or A1 pushes charge into VDD
+down to -4.0 fJ at the fast corner. A rising A0 or A1 pushes charge into VDD
 through the gates of its PMOS data devices and through its own wiring to the
 VDD rail, while the falling XN draws little from VDD, because the layout
 keeps the P junctions of XN and of the PMOS inner nodes, and the coupling
@@ -159,7 +185,8 @@ OpenSTA weights the internal power groups of an output by the activity of
 their related pins and so counts equal groups once.
 
 Each pin of the pair takes its capacitance from its own source, as the
-largest over the kept states (rise and fall apart). In each state one pin of
+largest over every state of the scan (rise and fall apart), because the table
+may keep only the state in which the pin draws least. In each state one pin of
 the pair gates a branch whose inner node floats, and it then draws about a
 quarter of the charge (2.2 fF against 7.9 fF for S in the typical corner). The
 largest is what a driver of the pair sees.

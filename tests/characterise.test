@@ -140,10 +140,86 @@ test char-rerun-1 {short settle times are doubled until the outputs settle} -bod
         list [logic::when $state] 0.0}]]
     set job [char::transient_job scan jms_mux2_1 $arc fast_1p32V_m40C [dict get $arc states] \
         {0.0186} {0.05e-9 1.0e-9} {0.001 0.3} {100e-12 100e-12}]
-    run::all [list $job]
+    char::run [list $job]
     lassign [char::settled $job] served groups extra
     list [expr {[lindex [dict get $served settles] 1] > 1.5e-9}] [llength $groups] [expr {$extra > 0}]
 } -result {1 2 1}
+
+# a held edge that is missing or cut short stops the analysis with its file
+test char-held-1 {a missing held data file fails} -body {
+    file delete [file join [dict get $served held folder] held_1_0.txt]
+    char::results $served
+} -returnCodes error -match glob -result "*held, load 0.3 pF: no simulation data (*held_1_0.txt missing)"
+
+test char-held-2 {a held data file without its end marker fails} -body {
+    set path [file join [dict get $served held folder] held_0_0.txt]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {jms-data-end {}} $text]
+    close $channel
+    char::results $served
+} -returnCodes error -match glob -result "*held, load 0.001 pF: * has no end marker, so the run did not finish writing it"
+
+# the held deck: per state a copy rising from a held low and one falling
+# from a held high, the partner inverted, sources and loads changed by alter
+test char-held-3 {held deck copies, held levels and runs} -body {
+    set arc [lindex [char::arcs jms_csmux_2] 2]
+    set job [dict create title probe model mos_tt temp 25 vdd 1.2 netlist probe.spice cell jms_csmux_2 \
+        ports {XN A0 A1 S S_N VDD VSS} pin S partner S_N output XN \
+        groups [lmap state [dict get $arc states] {lindex $state 0}] \
+        slews {1.86e-11 9.66e-11} settles {1e-9 2e-9} loads {0.001 0.3} steps {1e-10 1e-10}]
+    lassign [decks::held $job] deck edges vectors
+    set lines [split $deck "\n"]
+    list [lsearch -all -inline -glob $lines XDUT_*] \
+        [lmap tag {r0 f0 r1 f1} {lindex [lsearch -inline -glob $lines "VIN_$tag *"] 4}] \
+        [lmap tag {r0 f0 r1 f1} {lindex [lsearch -inline -glob $lines "VINB_$tag *"] 4}] \
+        [llength [lsearch -all -glob $lines "tran *"]] \
+        [lsearch -inline -glob $lines "alter @VIN_f1*"] \
+        [lsearch -all -inline -glob $lines "alter CL_r0 *"] \
+        [lindex $edges 1 1]
+} -result {{{XDUT_r0 y_r0 0 hi in_r0 inb_r0 vdd_r0 0 jms_csmux_2} {XDUT_r1 y_r1 hi 0 in_r1 inb_r1 vdd_r1 0 jms_csmux_2} {XDUT_f0 y_f0 0 hi in_f0 inb_f0 vdd_f0 0 jms_csmux_2} {XDUT_f1 y_f1 hi 0 in_f1 inb_f1 vdd_f1 0 jms_csmux_2}} {0 1.2 0 1.2} {1.2 0 1.2 0} 4 {alter @VIN_f1[pwl] = [ 0 1.2 2.000000e-10 1.2 2.310000e-10 0 ]} {{alter CL_r0 = 1.000000e-15} {alter CL_r0 = 3.000000e-13}} {{r0 9.66e-11 rise 0.2e-9 2.361e-9} {r1 9.66e-11 rise 0.2e-9 2.361e-9} {f0 9.66e-11 fall 0.2e-9 2.361e-9} {f1 9.66e-11 fall 0.2e-9 2.361e-9}}}
+
+# the slower history of an edge serves, the recent one on equal delays
+proc histories {recent held} {
+    set copy [list [dict create slew 1.86e-11 output rise delay $recent history recent]]
+    set hold [list [dict create slew 1.86e-11 output rise delay $held history held]]
+    dict create copies [list $copy] held [list $hold]
+}
+
+test char-history-1 {held slower} -body {
+    dict get [char::history [histories 50e-12 52e-12] 0 0.0186 rise probe] history
+} -result held
+
+test char-history-2 {recent slower} -body {
+    dict get [char::history [histories 52e-12 50e-12] 0 0.0186 rise probe] history
+} -result recent
+
+test char-history-3 {equal delays keep the recent edge} -body {
+    dict get [char::history [histories 50e-12 50e-12] 0 0.0186 rise probe] history
+} -result recent
+
+test char-history-4 {a held edge missing fails} -body {
+    set group [histories 50e-12 52e-12]
+    dict set group held [list [list [dict create slew 1.86e-11 output fall delay 1e-12]]]
+    char::history $group 0 0.0186 rise probe
+} -returnCodes error -result {probe, held: no output rise at 0.0186 ns}
+
+# ngspice seconds: a job's held deck adds to it, a job without one counts alone
+test char-run-1 {seconds of a job and its held deck add up} -body {
+    rename run::all saved_all
+    proc run::all {decks} {
+        set ::run_folders [lmap deck $decks {dict get $deck folder}]
+        return {1.0 2.0 4.0 8.0 16.0}
+    }
+    set jobs [list [dict create folder a held [dict create folder a_held]] [dict create folder b] \
+        [dict create folder c held [dict create folder c_held]]]
+    set seconds [char::run $jobs]
+    rename run::all {}
+    rename saved_all run::all
+    list $seconds $::run_folders
+} -result {{3.0 4.0 24.0} {a a_held b c c_held}}
 
 # process count: JMS_JOBS first, and OMP_NUM_THREADS must not shrink it
 test char-cores-1 {process count ignores OMP_NUM_THREADS} -body {
@@ -350,5 +426,32 @@ test char-capacitance-6 {a state without its fastest edges fails} -body {
     char::capacitance [list [dict create charges [charges 2 3]] [dict create charges [lrange [charges 8 9] 1 end]]] \
         charges {rise fall} probe 1
 } -returnCodes error -result {probe: input charge missing}
+
+# an arc's pins: a paired pin and its partner take every scanned state, an
+# unpaired pin the table's first kept state
+proc states {rise fall} {
+    dict create charges [charges $rise $fall] partner_charges [charges [expr {$rise + 1}] [expr {$fall + 1}]]
+}
+
+test char-capacitance-7 {paired pins: the scan's larger state, though the table kept the smaller} -body {
+    set arc [dict create pin S partner S_N]
+    dict map {pin values} [char::pin_capacitances $arc [list [states 2 3]] [list [states 2 3] [states 8 9]] probe] {
+        rounded $values
+    }
+} -result {S {0.008 0.009} S_N {0.01 0.009}}
+
+test char-capacitance-8 {paired pins: the scan's larger state first} -body {
+    set arc [dict create pin S partner S_N]
+    dict map {pin values} [char::pin_capacitances $arc [list [states 2 3]] [list [states 8 9] [states 2 3]] probe] {
+        rounded $values
+    }
+} -result {S {0.008 0.009} S_N {0.01 0.009}}
+
+test char-capacitance-9 {unpaired pin: the table's first kept state} -body {
+    set arc [dict create pin A0 partner ""]
+    dict map {pin values} [char::pin_capacitances $arc [list [states 2 3] [states 8 9]] [list [states 8 9]] probe] {
+        rounded $values
+    }
+} -result {A0 {0.002 0.003}}
 
 file delete -force $folder

@@ -147,11 +147,11 @@ test specify-9 {index_1 and index_2 swapped in a table of 2 by 3} -body {
 
 test liberty-10 {two delays swapped inside a values row fall along the load} -body {
     libtest::parse swapped_numbers
-} -result {FILE:50: cell_rise values row falls from 0.196336 to 0.156867 along index_2}
+} -result {FILE:50: cell_rise values row falls from 0.196333 to 0.156866 along index_2}
 
 test specify-10 {two delays swapped inside a values row} -body {
     libtest::specify swapped_numbers
-} -result {1 {error: FILE:50: cell_rise values row falls from 0.196336 to 0.156867 along index_2}}
+} -result {1 {error: FILE:50: cell_rise values row falls from 0.196333 to 0.156866 along index_2}}
 
 test liberty-10b {miss: two numbers swapped inside a rise_power row get through} -body {
     libtest::parse swapped_power_numbers
@@ -167,7 +167,7 @@ test liberty-11 {miss: the related pins of two timing groups swapped get through
 
 test specify-11 {miss: the related pins A0 and A1 swapped give each the other's delays} -body {
     list {*}[libtest::specify swapped_related_pins] {*}[lrange [libtest::paths swapped_related_pins] 0 1]
-} -result {0 {} {        (A1 => X) = (0.1569, 0.1678);} {        (A0 => X) = (0.1592, 0.1742);}}
+} -result {0 {} {        (A1 => X) = (0.1569, 0.1690);} {        (A0 => X) = (0.1602, 0.1742);}}
 
 test liberty-12 {input pin renamed, so a related_pin names no pin} -body {
     libtest::parse renamed_pin

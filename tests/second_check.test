@@ -9,8 +9,9 @@ set liberty [libread::parse lib/jms_typ_1p20V_25C.lib]
 set cell [lindex [libread::children $liberty cell jms_mux2_1] 0]
 set netlist [file normalize build/extracted/jms_mux2_1.spice]
 
-# run one deck with the kit's models at typ; returns the measures
-proc run_deck {name body} {
+# run one deck with the kit's models, at typ unless a model and temperature
+# are given; returns the measures
+proc run_deck {name body {model mos_tt} {temp 25}} {
     global folder env
     set deck [file join $folder $name.sp]
     set init [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
@@ -20,7 +21,7 @@ proc run_deck {name body} {
     puts $channel "$text\nset num_threads=1"
     close $channel
     set channel [open $deck w]
-    puts $channel "* second check $name\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n$body\n.end"
+    puts $channel "* second check $name\n.lib cornerMOSlv.lib $model\n.temp $temp\n$body\n.end"
     close $channel
     set output [exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp 2>&1"]
     set measures {}
@@ -56,6 +57,37 @@ quit
     set pin [lindex [libread::children $cell pin A0] 0]
     set stated [libread::attribute $pin rise_capacitance]
     puts "A0 rise capacitance: Liberty [format %.4g $stated] pF, second simulation [format %.4g $simulated] pF"
+    agrees $stated $simulated 0.10
+} -result 1
+
+# In each state of jms_csmux_2 one pin of the select pair gates only
+# branches whose inner nodes float, and it draws little; a driver of S sees
+# the larger state
+test second-capacitance-2 {S capacitance of jms_csmux_2, larger of both states} -body {
+    set csmux_netlist [file normalize build/extracted/jms_csmux_2.spice]
+    set measures [run_deck select_capacitance "
+.include $csmux_netlist
+VDD vdd 0 1.2
+VHI hi 0 1.2
+VS0 s0 0 PWL(0 0 1n 0 1.1n 1.2 5n 1.2)
+VSN0 sn0 0 PWL(0 1.2 1n 1.2 1.1n 0 5n 0)
+VS1 s1 0 PWL(0 0 1n 0 1.1n 1.2 5n 1.2)
+VSN1 sn1 0 PWL(0 1.2 1n 1.2 1.1n 0 5n 0)
+XA0 x0 hi 0 s0 sn0 vdd 0 jms_csmux_2
+XA1 x1 0 hi s1 sn1 vdd 0 jms_csmux_2
+C0 x0 0 1f
+C1 x1 0 1f
+.control
+tran 1p 5n 0 5p
+meas tran charge0 INTEG i(VS0) FROM=0.9n TO=4.9n
+meas tran charge1 INTEG i(VS1) FROM=0.9n TO=4.9n
+quit
+.endc"]
+    set simulated [expr {max(-[dict get $measures charge0], -[dict get $measures charge1]) / 1.2 * 1e12}]
+    set csmux [lindex [libread::children [libread::parse lib/jms_typ_1p20V_25C.lib] cell jms_csmux_2] 0]
+    set stated [libread::attribute [lindex [libread::children $csmux pin S] 0] rise_capacitance]
+    puts [format "S rise capacitance of jms_csmux_2: Liberty %.4g pF, second simulation %.4g pF (A0 high %.4g, A1 high %.4g)" \
+        $stated $simulated [expr {-[dict get $measures charge0] / 1.2 * 1e12}] [expr {-[dict get $measures charge1] / 1.2 * 1e12}]]
     agrees $stated $simulated 0.10
 } -result 1
 
@@ -167,6 +199,110 @@ quit
     puts "S to X rise transition: Liberty [format %.4g $stated] ns, second simulation [format %.4g $simulated] ns"
     agrees $stated $simulated 0.05
 } -result 1
+
+# S and S_N of jms_csmux_2 move together after a long hold.  The inner node
+# of the branch that the select turns on floats while it is off and leaks
+# empty, so the first edge after a hold charges it as well as XN, and is
+# slower than an edge that follows a recent one.
+test second-delay-2 {S to XN at 329.4 ps and 1 fF from a held select, slower state of each edge} -body {
+    set netlist [file normalize build/extracted/jms_csmux_2.spice]
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase {^\.subckt\s+jms_csmux_2\s+XN\s+A0\s+A1\s+S\s+S_N\s+VDD\s+VSS\s*$} $text]} {
+        error "$netlist: jms_csmux_2 ports are not XN A0 A1 S S_N VDD VSS"
+    }
+    set csmux [lindex [libread::children [libread::parse lib/jms_typ_1p20V_25C.lib] cell jms_csmux_2] 0]
+    set output [lindex [libread::children $csmux pin XN] 0]
+    set stated {}
+    foreach timing [libread::children $output timing] {
+        if {[libread::attribute $timing related_pin] eq "S"} {
+            foreach kind {cell_rise cell_fall} {
+                dict set stated $kind [lindex [libread::values [lindex [libread::children $timing $kind] 0]] 3 0]
+            }
+        }
+    }
+    if {[dict size $stated] != 2} {error "no cell_rise and cell_fall from S of jms_csmux_2"}
+
+    # each copy holds its select from time 0, so the run starts from the
+    # operating point of the state before the edge
+    set ramp [expr {0.3294e-9 / 0.6}]
+    set up "PWL(0 0 1n 0 [expr {1e-9 + $ramp}] 1.2 5n 1.2)"
+    set down "PWL(0 1.2 1n 1.2 [expr {1e-9 + $ramp}] 0 5n 0)"
+    set measures [run_deck held "
+.include $netlist
+VDD vdd 0 1.2
+VHI hi 0 1.2
+VSU su 0 $up
+VSNU snu 0 $down
+VSD sd 0 $down
+VSND snd 0 $up
+XRU xru hi 0 su snu vdd 0 jms_csmux_2
+XFU xfu 0 hi su snu vdd 0 jms_csmux_2
+XFD xfd hi 0 sd snd vdd 0 jms_csmux_2
+XRD xrd 0 hi sd snd vdd 0 jms_csmux_2
+CRU xru 0 1f
+CFU xfu 0 1f
+CFD xfd 0 1f
+CRD xrd 0 1f
+.option reltol=1e-3 chgtol=1e-16 trtol=0.15
+.control
+tran 0.1p 5n 0 5p
+meas tran rise_up TRIG v(su) VAL=0.6 RISE=1 TARG v(xru) VAL=0.6 RISE=1
+meas tran rise_down TRIG v(sd) VAL=0.6 FALL=1 TARG v(xrd) VAL=0.6 RISE=1
+meas tran fall_up TRIG v(su) VAL=0.6 RISE=1 TARG v(xfu) VAL=0.6 FALL=1
+meas tran fall_down TRIG v(sd) VAL=0.6 FALL=1 TARG v(xfd) VAL=0.6 FALL=1
+quit
+.endc"]
+    set wrong {}
+    foreach {kind first second} {cell_rise rise_up rise_down cell_fall fall_up fall_down} {
+        set simulated [expr {max([dict get $measures $first], [dict get $measures $second]) * 1e9}]
+        set table [dict get $stated $kind]
+        puts [format "S to XN %s from a held select: Liberty %.4g ns, slower state %.4g ns (%s %.4g, %s %.4g)" \
+            $kind $table $simulated $first [expr {[dict get $measures $first] * 1e9}] \
+            $second [expr {[dict get $measures $second] * 1e9}]]
+        if {abs($table - $simulated) > max(0.05 * $simulated, 0.002)} {
+            lappend wrong $kind
+        }
+    }
+    set wrong
+} -result {}
+
+# A listed miss (signoff/pending, miss:characterise:data_settled): A1 falling
+# while S is low couples the floating inner node of the A1 branch below VSS,
+# which neither a recent select edge nor a held select gives, so the next S
+# rise is slower than the table.  The test expects the present miss.
+test second-delay-3 {miss: S to XN rise at the slow corner, 18.6 ps and 1 fF, 3 ns after A1 fell, outside 5% and 2 ps} -body {
+    set netlist [file normalize build/extracted/jms_csmux_2.spice]
+    set csmux [lindex [libread::children [libread::parse lib/jms_slow_1p08V_125C.lib] cell jms_csmux_2] 0]
+    set output [lindex [libread::children $csmux pin XN] 0]
+    set table ""
+    foreach timing [libread::children $output timing] {
+        if {[libread::attribute $timing related_pin] eq "S"} {
+            set table [lindex [libread::values [lindex [libread::children $timing cell_rise] 0]] 0 0]
+        }
+    }
+    if {$table eq ""} {error "no cell_rise from S of jms_csmux_2"}
+    set ramp [expr {0.0186e-9 / 0.6}]
+    set measures [run_deck settled "
+.include $netlist
+VDD vdd 0 1.08
+VHI hi 0 1.08
+VA1 a1 0 PWL(0 1.08 1n 1.08 [expr {1e-9 + $ramp}] 0 8n 0)
+VS s 0 PWL(0 0 4n 0 [expr {4e-9 + $ramp}] 1.08 8n 1.08)
+VSN sn 0 PWL(0 1.08 4n 1.08 [expr {4e-9 + $ramp}] 0 8n 0)
+XDUT x hi a1 s sn vdd 0 jms_csmux_2
+CL x 0 1f
+.option reltol=1e-3 chgtol=1e-16 trtol=0.15
+.control
+tran 0.1p 8n 0 5p
+meas tran delay TRIG v(s) VAL=0.54 RISE=1 TARG v(x) VAL=0.54 RISE=1
+quit
+.endc" mos_ss 125]
+    set simulated [expr {[dict get $measures delay] * 1e9}]
+    puts [format "S to XN rise 3 ns after A1 fell, slow corner: Liberty %.4g ns, second simulation %.4g ns" $table $simulated]
+    expr {abs($table - $simulated) <= max(0.05 * $simulated, 0.002)}
+} -result 0
 
 # no internal energy of any corner may be negative
 # A listed miss (signoff/pending, miss:second_energy:csmux_data_fall): the

@@ -47,15 +47,15 @@ library (jms_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
             "0.0652533, 0.127432, 0.166786", \
-            "0.0950178, 0.156867, 0.196336" \
+            "0.0950234, 0.156866, 0.196333" \
           );
         }
         cell_fall (delay_jms_mux2_1) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.0885053, 0.14077, 0.168198", \
-            "0.115379, 0.167788, 0.195444" \
+            "0.0885065, 0.142122, 0.17058", \
+            "0.115384, 0.169031, 0.197516" \
           );
         }
       }
@@ -67,16 +67,16 @@ library (jms_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.0679582, 0.1313, 0.170536", \
-            "0.0976533, 0.159248, 0.198812" \
+            "0.0679606, 0.1313, 0.17055", \
+            "0.0976473, 0.160182, 0.199626" \
           );
         }
         cell_fall (delay_jms_mux2_1) {
           index_2 ("0.0186, 0.0966");
           index_1 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.095454, 0.148054, 0.175605", \
-            "0.121472, 0.174169, 0.201885" \
+            "0.0954635, 0.148331, 0.176292", \
+            "0.121474, 0.174198, 0.202601" \
           );
         }
       }
@@ -88,16 +88,16 @@ library (jms_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.0978952, 0.160069, 0.199627", \
-            "0.127983, 0.19018, 0.229664" \
+            "0.0997831, 0.161868, 0.201212", \
+            "0.129867, 0.191932, 0.231312" \
           );
         }
         cell_fall (delay_jms_mux2_1) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.118081, 0.170923, 0.198667", \
-            "0.144223, 0.197101, 0.224873" \
+            "0.118081, 0.170923, 0.19867", \
+            "0.145768, 0.198589, 0.226314" \
           );
         }
       }
@@ -107,33 +107,33 @@ library (jms_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.00548962, 0.00594974, 0.00604824", \
-            "0.00524909, 0.00562145, 0.00571222" \
+            "0.0054922, 0.00597813, 0.00606598", \
+            "0.00524581, 0.00561513, 0.0057174" \
           );
         }
         fall_power (power_jms_mux2_1) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.0129527, 0.0136538, 0.0137943", \
-            "0.0126852, 0.0131911, 0.0134205" \
+            "0.0129585, 0.0128411, 0.0128926", \
+            "0.0126904, 0.0125047, 0.0125864" \
           );
         }
       }
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00371576;
-      rise_capacitance : 0.00371267;
-      fall_capacitance : 0.00371885;
+      capacitance : 0.00371544;
+      rise_capacitance : 0.0037127;
+      fall_capacitance : 0.00371817;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00473451;
+      capacitance : 0.00473483;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00700953;
+      capacitance : 0.00700995;
     }
   }
   cell (jms_mux2_2) {
@@ -147,27 +147,27 @@ library (jms_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_jms_mux2_2) {
           values ( \
-            "0.104488, 0.172796", \
-            "0.134799, 0.202968", \
-            "0.155385, 0.223657" \
+            "0.1065, 0.17467", \
+            "0.136703, 0.204845", \
+            "0.157458, 0.225611" \
           );
         }
         cell_fall (delay_jms_mux2_2) {
           values ( \
             "0.131285, 0.194065", \
-            "0.157553, 0.220408", \
-            "0.175408, 0.238213" \
+            "0.159142, 0.221873", \
+            "0.177174, 0.239881" \
           );
         }
       }
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00371171;
+      capacitance : 0.00371188;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00472521;
+      capacitance : 0.00473061;
     }
     pin (S) {
       direction : input;
