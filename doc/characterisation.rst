@@ -48,8 +48,8 @@ related pin with no ``when``, so its delay must be that of the slowest state.
 On the mux2 pair both data arcs keep both states, because the other data input
 slows the fall at light loads, and the select arc keeps both because its
 states trade places at slow input transitions. On jms_csmux_2 every arc keeps
-one state at every corner. The select arc keeps A0 high and A1 low, in which
-both edges of XN are slowest from a held select.
+one state at every corner. The select arc keeps A0 high and A1 low, and the
+other state comes within 1% of it from a held select.
 
 The table deck holds one copy of the cell for each kept state. Its seven input
 transitions run as successive edges, a rise and then a fall for each, and the
@@ -133,22 +133,31 @@ from XN to VDD, as small as it can. The select arcs stay positive.
 tests/second_check.test takes one value of each again with a deck of its own,
 measured by ngspice's ``.meas``, and compares it with the typical Liberty. It
 does the same for one delay and one transition at the lightest load, where
-the table's side state and time step matter most. In the ``make test`` run of
-``.ci/run`` at commit 02a88f9 it printed the following.
+the table's side state and time step matter most, for the select capacitance
+of jms_csmux_2 in the state that draws more, and for S to XN of jms_csmux_2
+from a held select, where the slower of the two states must match each
+table. The last case runs S to XN at the slow corner 3 ns after A1 fell, the
+open item above, and expects the table to miss it by more than 5% and 2 ps.
+Run at commit d0dae51, the file printed the following.
 
-============================================  ========  =================
-Figure (jms_mux2_1, typical)                  Liberty   Second simulation
-============================================  ========  =================
-A0 rise capacitance                           3.474 fF  3.480 fF
-Leakage, all inputs low                       246.4 pW  261.0 pW
-A0 rise plus fall energy, 96.6 ps, 23.4 fF    18.72 fJ  17.60 fJ
-A1 to X fall, A0 high, 18.6 ps, 1 fF          98.20 ps  98.21 ps
-S to X rise transition, 18.6 ps, 1 fF         19.09 ps  18.93 ps
-============================================  ========  =================
+=================================================================  ========  =================
+Figure (typical unless named)                                      Liberty   Second simulation
+=================================================================  ========  =================
+jms_mux2_1 A0 rise capacitance                                     3.713 fF  3.720 fF
+jms_mux2_1 leakage, all inputs low                                 266.7 pW  282.6 pW
+jms_mux2_1 A0 rise plus fall energy, 96.6 ps, 23.4 fF              18.12 fJ  18.09 fJ
+jms_mux2_1 A1 to X fall, A0 high, 18.6 ps, 1 fF                    95.46 ps  95.48 ps
+jms_mux2_1 S to X rise transition, 18.6 ps, 1 fF                   18.52 ps  18.28 ps
+jms_csmux_2 S rise capacitance, larger state                       7.046 fF  7.057 fF
+jms_csmux_2 S to XN rise, held, 329.4 ps, 1 fF                     86.91 ps  87.00 ps
+jms_csmux_2 S to XN fall, held, 329.4 ps, 1 fF                     69.61 ps  69.97 ps
+jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, 3 ns after A1 fell  39.71 ps  42.83 ps
+=================================================================  ========  =================
 
 The leakage check uses the schematic netlist, so it differs from the extracted
 one by the parasitics' share only. The tolerances are 10% for capacitance and
-leakage, 15% for energy, 3% for the delay and 5% for the transition.
+leakage, 15% for energy, 3% for the delay, 5% for the transition, and 5% or
+2 ps for the delays from a held select.
 
 Legal pairs
 -----------
@@ -213,6 +222,7 @@ whole time. A failed measure, a missing data file, an unparsed line or an
 output that never switches stops it with a message that names the cell, the
 arc and the corner.
 
-In the ``.ci/run`` at commit 02a88f9, run with JMS_JOBS=2 to stand for a
-two-core machine, the mux2 pair took 127 s at three corners, with 233 s of
-ngspice in all and 34 to 42 s for each cell and corner.
+Run at commit d0dae51 on two cores (``taskset -c 0,1`` and JMS_JOBS=2), the
+three cells took 388 s at three corners, with 676 s of ngspice in all and 46
+to 103 s for each cell and corner. The held decks take about half of it, and
+the same run without them, at commit 47ceb5d, took 190 s.

@@ -209,6 +209,9 @@ No.  Failing case                                                Severity   Fix 
      both outputs.                                                          cells.                                          and two_outputs (pending)
 9    Deck times were credited late, when another ngspice ended,  low        The shell prints ngspice's exit on its own      Times printed per cell and
      as child processes held copies of each other's pipes.                  line, and the time is taken as it arrives.      corner (exists)
+10   S to XN of jms_csmux_2 from a held select ran 5.8% over     high       Held decks from the operating point, slower     second-delay-2; two pending rows
+     tables measured after recent edges.                                    edge kept; review found data settling slower
+                                                                            still and doubled time.
 ===  ==========================================================  =========  ==============================================  ================================
 
 Found while building the carry-select bench
