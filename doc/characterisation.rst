@@ -197,8 +197,7 @@ Each pin of the pair takes its capacitance from its own source, as the
 largest over every state of the scan (rise and fall apart), because the table
 may keep only the state in which the pin draws least. In each state one pin of
 the pair gates a branch whose inner node floats, and it then draws about a
-quarter of the charge (2.2 fF against 7.9 fF for S in the typical corner). The
-largest is what a driver of the pair sees.
+quarter of the charge. The largest is what a driver of the pair sees.
 
 signoff/jms.toml gives the cell ``legal = "S ^ S_N"``, so that sign-off
 simulates legal states only and moves the pair together. Without it,
