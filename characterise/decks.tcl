@@ -125,6 +125,14 @@ proc decks::options {} {
     return "reltol=1e-3 chgtol=1e-16 trtol=0.5 itl4=50"
 }
 
+# control lines that write vectors to a data file, then its trailer of the
+# row count and every vector's mean, and its end marker
+proc decks::write_data {file vectors} {
+    list "wrdata $file [join $vectors { }]" \
+        "print length(time) [join [lmap vector $vectors {string cat mean( $vector )}] { }] >> $file" \
+        "echo jms-data-end >> $file"
+}
+
 # transient deck: one copy per side state in groups; the seven slews run
 # as successive edges, once for each load, with that load's settle time
 # and maximum time step.  Each data file ends with the row count and the
@@ -156,9 +164,7 @@ proc decks::transient {job} {
         set stop [expr {[lindex $edges end 3] + 5 * $step}]
         lappend runs "alterparam settle=[format %.6e $settle]" "alterparam load=[format %.6e [expr {$load * 1e-12}]]" \
             "reset" "tran [format %.3e [expr {$step / 10}]] [format %.6e $stop] 0 [format %.3e $step]" \
-            "wrdata data_$index.txt [join $vectors { }]" \
-            "print length(time) [join [lmap vector $vectors {string cat mean( $vector )}] { }] >> data_$index.txt" \
-            "echo jms-data-end >> data_$index.txt" "destroy all"
+            {*}[decks::write_data data_$index.txt $vectors] "destroy all"
         incr index
     }
     set text [decks::fill table.sp [dict create \
@@ -229,9 +235,7 @@ proc decks::held {job} {
             }
             set file held_${index}_$slew_index.txt
             lappend runs "tran [format %.3e [expr {$step / 10}]] [format %.6e [expr {$end + 5 * $step}]] 0 [format %.3e $step]" \
-                "wrdata $file [join $vectors { }]" \
-                "print length(time) [join [lmap vector $vectors {string cat mean( $vector )}] { }] >> $file" \
-                "echo jms-data-end >> $file" "destroy all"
+                {*}[decks::write_data $file $vectors] "destroy all"
             incr slew_index
         }
         lappend all_edges $load_edges

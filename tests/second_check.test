@@ -38,6 +38,22 @@ proc agrees {value reference share} {
     expr {abs($value - $reference) <= $share * abs($reference)}
 }
 
+# jms_csmux_2 of a corner's Liberty, and its extracted netlist with the port
+# order that the decks below connect by
+proc csmux_cell {corner} {
+    lindex [libread::children [libread::parse lib/jms_$corner.lib] cell jms_csmux_2] 0
+}
+proc csmux_netlist {} {
+    set netlist [file normalize build/extracted/jms_csmux_2.spice]
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase {^\.subckt\s+jms_csmux_2\s+XN\s+A0\s+A1\s+S\s+S_N\s+VDD\s+VSS\s*$} $text]} {
+        error "$netlist: jms_csmux_2 ports are not XN A0 A1 S S_N VDD VSS"
+    }
+    return $netlist
+}
+
 # Sign-off compares capacitance, leakage and energy only within a factor of
 # 1.35, so one value of each is taken again by a deck of its own, measured by
 # ngspice's .meas, with a tolerance well under a factor of 2.
@@ -64,9 +80,8 @@ quit
 # branches whose inner nodes float, and it draws little; a driver of S sees
 # the larger state
 test second-capacitance-2 {S capacitance of jms_csmux_2, larger of both states} -body {
-    set csmux_netlist [file normalize build/extracted/jms_csmux_2.spice]
     set measures [run_deck select_capacitance "
-.include $csmux_netlist
+.include [csmux_netlist]
 VDD vdd 0 1.2
 VHI hi 0 1.2
 VS0 s0 0 PWL(0 0 1n 0 1.1n 1.2 5n 1.2)
@@ -84,8 +99,7 @@ meas tran charge1 INTEG i(VS1) FROM=0.9n TO=4.9n
 quit
 .endc"]
     set simulated [expr {max(-[dict get $measures charge0], -[dict get $measures charge1]) / 1.2 * 1e12}]
-    set csmux [lindex [libread::children [libread::parse lib/jms_typ_1p20V_25C.lib] cell jms_csmux_2] 0]
-    set stated [libread::attribute [lindex [libread::children $csmux pin S] 0] rise_capacitance]
+    set stated [libread::attribute [lindex [libread::children [csmux_cell typ_1p20V_25C] pin S] 0] rise_capacitance]
     puts [format "S rise capacitance of jms_csmux_2: Liberty %.4g pF, second simulation %.4g pF (A0 high %.4g, A1 high %.4g)" \
         $stated $simulated [expr {-[dict get $measures charge0] / 1.2 * 1e12}] [expr {-[dict get $measures charge1] / 1.2 * 1e12}]]
     agrees $stated $simulated 0.10
@@ -143,10 +157,11 @@ quit
     agrees $stated $simulated 0.15
 } -result 1
 
-# table value of a timing group of jms_mux2_1 at row and column
-proc table_value {related kind row column} {
-    global cell
-    set pin [lindex [libread::children $cell pin X] 0]
+# table value of a timing group at row and column, of jms_mux2_1 unless
+# another cell and output are given
+proc table_value {related kind row column {one ""} {output X}} {
+    if {$one eq ""} {set one $::cell}
+    set pin [lindex [libread::children $one pin $output] 0]
     foreach timing [libread::children $pin timing] {
         if {[libread::attribute $timing related_pin] eq $related} {
             return [lindex [libread::values [lindex [libread::children $timing $kind] 0]] $row $column]
@@ -205,24 +220,11 @@ quit
 # empty, so the first edge after a hold charges it as well as XN, and is
 # slower than an edge that follows a recent one.
 test second-delay-2 {S to XN at 329.4 ps and 1 fF from a held select, slower state of each edge} -body {
-    set netlist [file normalize build/extracted/jms_csmux_2.spice]
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -nocase {^\.subckt\s+jms_csmux_2\s+XN\s+A0\s+A1\s+S\s+S_N\s+VDD\s+VSS\s*$} $text]} {
-        error "$netlist: jms_csmux_2 ports are not XN A0 A1 S S_N VDD VSS"
-    }
-    set csmux [lindex [libread::children [libread::parse lib/jms_typ_1p20V_25C.lib] cell jms_csmux_2] 0]
-    set output [lindex [libread::children $csmux pin XN] 0]
+    set csmux [csmux_cell typ_1p20V_25C]
     set stated {}
-    foreach timing [libread::children $output timing] {
-        if {[libread::attribute $timing related_pin] eq "S"} {
-            foreach kind {cell_rise cell_fall} {
-                dict set stated $kind [lindex [libread::values [lindex [libread::children $timing $kind] 0]] 3 0]
-            }
-        }
+    foreach kind {cell_rise cell_fall} {
+        dict set stated $kind [table_value S $kind 3 0 $csmux XN]
     }
-    if {[dict size $stated] != 2} {error "no cell_rise and cell_fall from S of jms_csmux_2"}
 
     # each copy holds its select from time 0, so the run starts from the
     # operating point of the state before the edge
@@ -230,7 +232,7 @@ test second-delay-2 {S to XN at 329.4 ps and 1 fF from a held select, slower sta
     set up "PWL(0 0 1n 0 [expr {1e-9 + $ramp}] 1.2 5n 1.2)"
     set down "PWL(0 1.2 1n 1.2 [expr {1e-9 + $ramp}] 0 5n 0)"
     set measures [run_deck held "
-.include $netlist
+.include [csmux_netlist]
 VDD vdd 0 1.2
 VHI hi 0 1.2
 VSU su 0 $up
@@ -273,19 +275,10 @@ quit
 # which neither a recent select edge nor a held select gives, so the next S
 # rise is slower than the table.  The test expects the present miss.
 test second-delay-3 {miss: S to XN rise at the slow corner, 18.6 ps and 1 fF, 3 ns after A1 fell, outside 5% and 2 ps} -body {
-    set netlist [file normalize build/extracted/jms_csmux_2.spice]
-    set csmux [lindex [libread::children [libread::parse lib/jms_slow_1p08V_125C.lib] cell jms_csmux_2] 0]
-    set output [lindex [libread::children $csmux pin XN] 0]
-    set table ""
-    foreach timing [libread::children $output timing] {
-        if {[libread::attribute $timing related_pin] eq "S"} {
-            set table [lindex [libread::values [lindex [libread::children $timing cell_rise] 0]] 0 0]
-        }
-    }
-    if {$table eq ""} {error "no cell_rise from S of jms_csmux_2"}
+    set table [table_value S cell_rise 0 0 [csmux_cell slow_1p08V_125C] XN]
     set ramp [expr {0.0186e-9 / 0.6}]
     set measures [run_deck settled "
-.include $netlist
+.include [csmux_netlist]
 VDD vdd 0 1.08
 VHI hi 0 1.08
 VA1 a1 0 PWL(0 1.08 1n 1.08 [expr {1e-9 + $ramp}] 0 8n 0)
