@@ -36,6 +36,7 @@ proc char::options {arguments} {
     foreach cell [dict get $options cells] {
         if {![dict exists $::cells $cell]} {error "characterise: unknown cell $cell"}
         char::pairs $cell
+        char::selects $cell
     }
     foreach corner [dict get $options corners] {
         if {![dict exists $::corners $corner]} {error "characterise: unknown corner $corner"}
@@ -99,6 +100,42 @@ proc char::pairs {cell} {
     return $pairs
 }
 
+# Select pins of a cell, each an input and no partner, since a partner's
+# edges are its lead's
+proc char::selects {cell} {
+    set info [dict get $::cells $cell]
+    if {![dict exists $info selects]} {return {}}
+    set partners [lmap {lead partner} [char::pairs $cell] {set partner}]
+    foreach pin [dict get $info selects] {
+        if {$pin ni [dict get $info inputs] || $pin in $partners} {
+            error "characterise: $cell: select $pin is no input that has arcs of its own"
+        }
+    }
+    dict get $info selects
+}
+
+# For an arc of a select pin, per state the data inputs that its rise and
+# its fall turn on, as {rise inputs fall inputs}; for any other arc, none.
+# Every edge of a select turns on at least one data input.
+proc char::moving {cell arc states} {
+    set pin [dict get $arc pin]
+    if {$pin ni [char::selects $cell]} {return {}}
+    set info [dict get $::cells $cell]
+    lmap state $states {
+        set side [lindex $state 0]
+        set found {}
+        foreach {direction value} {rise 1 fall 0} {
+            set inputs [logic::turned_on [dict get $info function [dict get $arc output]] [dict get $info inputs] \
+                $pin [char::partner $arc] $side $value]
+            if {[llength $inputs] == 0} {
+                error "characterise: $cell: a $direction of select $pin turns on no data input in state [logic::state_name $side]"
+            }
+            dict set found $direction $inputs
+        }
+        set found
+    }
+}
+
 # every arc of a cell: pin, its partner, output, sense and sensitive states;
 # a partner pin has no arc of its own here, it takes its lead's
 proc char::arcs {cell} {
@@ -141,7 +178,8 @@ proc char::transient_job {kind cell arc corner states slews settles loads steps}
         model [dict get $setting model] temp [dict get $setting temp] vdd [dict get $setting vdd] \
         netlist $netlist cell $cell ports $ports pin [dict get $arc pin] partner [char::partner $arc] \
         output [dict get $arc output] groups [lmap state $states {lindex $state 0}] \
-        slews [lmap slew $slews {expr {$slew * 1e-9}}] settles $settles loads $loads steps $steps]
+        slews [lmap slew $slews {expr {$slew * 1e-9}}] settles $settles loads $loads steps $steps \
+        moving [char::moving $cell $arc $states]]
     lassign [decks::transient $job] deck edges vectors
     lassign [decks::held $job] held_deck held_edges held_vectors
     dict set job deck $deck
@@ -261,23 +299,30 @@ proc char::results {job} {
             lappend copies [analyse::copy $data $group $edges $load $vdd $powers \
                 "[dict get $job label], [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
         }
-        set held {}
-        foreach load_datas $held_datas load [dict get $job loads] load_edges [dict get $job held edges] {
-            set results {}
-            foreach data $load_datas edges $load_edges {
-                foreach edge $edges {
-                    lassign $edge tag slew direction start end
-                    if {$tag ne "[string index $direction 0]$group"} {continue}
-                    lappend results {*}[analyse::copy $data $tag [list [list $slew $direction $start $end]] \
-                        $load $vdd $powers \
-                        "[dict get $job label], held, [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
+        # the held deck's copies of this state: held, and moved where the
+        # job moves data inputs
+        set result [dict create copies $copies]
+        set histories {held ""}
+        if {[llength [dict get $job moving]]} {lappend histories moved m}
+        foreach {history prefix} $histories {
+            set listed {}
+            foreach load_datas $held_datas load [dict get $job loads] load_edges [dict get $job held edges] {
+                set results {}
+                foreach data $load_datas edges $load_edges {
+                    foreach edge $edges {
+                        lassign $edge tag slew direction start end
+                        if {$tag ne "$prefix[string index $direction 0]$group"} {continue}
+                        lappend results {*}[analyse::copy $data $tag [list [list $slew $direction $start $end]] \
+                            $load $vdd $powers \
+                            "[dict get $job label], $history, [logic::state_name [lindex $state 0]], load [format %.4g $load] pF"]
+                    }
                 }
+                lappend listed $results
             }
-            lappend held $results
+            dict set result $history $listed
         }
-        set charges [analyse::charge [lindex $datas $lightest] $group [lindex [dict get $job edges] $lightest] $vdd \
+        dict set result charges [analyse::charge [lindex $datas $lightest] $group [lindex [dict get $job edges] $lightest] $vdd \
             "[dict get $job label], [logic::state_name [lindex $state 0]]"]
-        set result [dict create copies $copies held $held charges $charges]
         if {[dict get $job partner] ne ""} {
             dict set result partner_charges [analyse::charge [lindex $datas $lightest] $group \
                 [lindex [dict get $job edges] $lightest] $vdd "[dict get $job label], [logic::state_name [lindex $state 0]]" VINB]
@@ -396,7 +441,8 @@ proc char::main {arguments} {
                 set delays {}
                 set index 0
                 foreach group $groups {
-                    foreach history {copies held} {
+                    foreach history {copies held moved} {
+                        if {![dict exists $group $history]} {continue}
                         set result [char::edge [lindex [dict get $group $history] $load_index] $slew $edge "$label, scan"]
                         lset settle $load_index [expr {max([lindex $settle $load_index], [dict get $result settle] - [decks::ramp [expr {$slew * 1e-9}]])}]
                     }
@@ -560,12 +606,18 @@ proc char::capacitance {groups key edges label {largest 0}} {
     return $result
 }
 
-# The slower of one output edge after a recent input edge and after a long
-# hold, for one state at one load; the recent edge wins on equal delays
+# The slowest of one output edge after a recent input edge, after a long
+# hold and, where the group has them, after a data input moved shortly
+# before, for one state at one load; on equal delays the earlier of recent,
+# held and moved wins
 proc char::history {group load_index slew edge label} {
-    set recent [char::edge [lindex [dict get $group copies] $load_index] $slew $edge $label]
-    set held [char::edge [lindex [dict get $group held] $load_index] $slew $edge "$label, held"]
-    expr {[dict get $held delay] > [dict get $recent delay] ? $held : $recent}
+    set slowest [char::edge [lindex [dict get $group copies] $load_index] $slew $edge $label]
+    foreach history {held moved} {
+        if {$history eq "moved" && ![dict exists $group moved]} {continue}
+        set result [char::edge [lindex [dict get $group $history] $load_index] $slew $edge "$label, $history"]
+        if {[dict get $result delay] > [dict get $slowest delay]} {set slowest $result}
+    }
+    return $slowest
 }
 
 # the result of one output edge at one slew among a copy's edges

@@ -3,6 +3,10 @@
 namespace eval decks {
     variable here [file dirname [file normalize [info script]]]
     variable first_edge 0.2e-9
+
+    # In the held deck a data input that a select edge turns on ends its
+    # own edge this long before the select ramp begins
+    variable moved_lead 0.9e-9
 }
 
 # fill a template from characterise/templates
@@ -84,11 +88,14 @@ proc decks::edges {slews settle} {
 }
 
 # nodes of one copy: the driven pin and its partner, its output, its own
-# supply, the other inputs tied high or low, and any other port left open
-proc decks::nodes {ports pin output values tag {partner ""}} {
+# supply, inputs that move on sources of their own, the other inputs tied
+# high or low, and any other port left open
+proc decks::nodes {ports pin output values tag {partner ""} {moving {}}} {
     set nodes {}
     foreach port $ports {
-        if {$port eq $pin} {
+        if {$port in $moving} {
+            lappend nodes mv_${tag}_$port
+        } elseif {$port eq $pin} {
             lappend nodes in_$tag
         } elseif {$partner ne "" && $port eq $partner} {
             lappend nodes inb_$tag
@@ -108,12 +115,16 @@ proc decks::nodes {ports pin output values tag {partner ""}} {
 }
 
 # one copy of the cell for a side state, with its own supply and input,
-# and the partner's inverted input where the driven pin has a partner
-proc decks::copy {cell ports pin side output group pwl vdd {partner ""} {inverted ""}} {
-    set nodes [decks::nodes $ports $pin $output $side $group $partner]
+# the partner's inverted input where the driven pin has a partner, and a
+# source of its own for each input that moving maps to its waveform
+proc decks::copy {cell ports pin side output group pwl vdd {partner ""} {inverted ""} {moving {}}} {
+    set nodes [decks::nodes $ports $pin $output $side $group $partner [dict keys $moving]]
     set sources [list "VDD_$group vdd_$group 0 $vdd" "VIN_$group in_$group 0 $pwl"]
     if {$partner ne ""} {
         lappend sources "VINB_$group inb_$group 0 $inverted"
+    }
+    dict for {port wave} $moving {
+        lappend sources "VMV_${group}_$port mv_${group}_$port 0 $wave"
     }
     return [list $sources [list "XDUT_$group [join $nodes { }] $cell" "CL_$group y_$group 0 {load}"]]
 }
@@ -175,43 +186,64 @@ proc decks::transient {job} {
     return [list $text $all_edges $vectors]
 }
 
-# points of one input edge from a held level, as a PWL list
-proc decks::held_points {direction slew vdd {inverted 0}} {
-    variable first_edge
+# points of one input edge from a held level, starting at start, as a PWL
+# list
+proc decks::held_points {direction slew vdd start {inverted 0}} {
     set from [expr {$direction eq "rise" ? 0 : $vdd}]
     set to [expr {$direction eq "rise" ? $vdd : 0}]
     if {$inverted} {lassign [list $to $from] from to}
-    list 0 $from [format %.6e $first_edge] $from [format %.6e [expr {$first_edge + [decks::ramp $slew]}]] $to
+    list 0 $from [format %.6e $start] $from [format %.6e [expr {$start + [decks::ramp $slew]}]] $to
 }
 
 # Held deck: for each state a copy whose input rises from a held low and a
 # copy whose input falls from a held high.  Each run starts from the
 # operating point, so inner nodes that float between edges start where
-# leakage leaves them after a long hold.  It runs once for each load and
-# input transition, and changes the sources and loads with alter, because
-# a reset between runs costs more than the run.  Returns the deck, the
-# edges of each run by load and transition as {tag slew direction start
-# end}, and the vectors.
+# leakage leaves them after a long hold.  Where the job lists moving inputs
+# (a select pin), each of these copies has a second one, tagged m, in which
+# the data inputs that the edge turns on start at the opposite level and
+# move into theirs on the fastest slew of the job, ending moved_lead before
+# the select ramp begins; every copy's select ramp then begins at that
+# time.  It runs once for each load and input transition, and changes the
+# sources and loads with alter, because a reset between runs costs more
+# than the run.  Returns the deck, the edges of each run by load and
+# transition as {tag slew direction start end}, and the vectors.
 proc decks::held {job} {
     variable first_edge
+    variable moved_lead
     set partner ""
+    set moving {}
     dict with job {}
+    set start $first_edge
+    if {[llength $moving]} {
+        set start [expr {$first_edge + [decks::ramp [lindex $slews 0]] + $moved_lead}]
+    }
     set sources {}
     set instances {}
     set vectors {}
     set tags {}
     foreach direction {rise fall} {
-        set pwl "PWL([decks::held_points $direction [lindex $slews 0] $vdd])"
-        set inverted "PWL([decks::held_points $direction [lindex $slews 0] $vdd 1])"
+        set pwl "PWL([decks::held_points $direction [lindex $slews 0] $vdd $start])"
+        set inverted "PWL([decks::held_points $direction [lindex $slews 0] $vdd $start 1])"
         set group 0
         foreach state $groups {
-            set tag [string index $direction 0]$group
-            lassign [decks::copy $cell $ports $pin $state $output $tag $pwl $vdd $partner $inverted] copy_sources copy_instances
-            lappend sources {*}$copy_sources
-            lappend instances {*}$copy_instances
-            lappend vectors "v(in_$tag)" "i(VIN_$tag)" "v(y_$tag)" "i(VDD_$tag)"
-            if {$partner ne ""} {lappend vectors "i(VINB_$tag)"}
-            lappend tags $tag $direction
+            set copies [list [string index $direction 0]$group {}]
+            if {[llength $moving]} {
+                set data {}
+                foreach input [dict get [lindex $moving $group] $direction] {
+                    dict set data $input "PWL([decks::held_points [expr {[dict get $state $input] ? "rise" : "fall"}] \
+                        [lindex $slews 0] $vdd $first_edge])"
+                }
+                lappend copies m[string index $direction 0]$group $data
+            }
+            foreach {tag data} $copies {
+                lassign [decks::copy $cell $ports $pin $state $output $tag $pwl $vdd $partner $inverted $data] \
+                    copy_sources copy_instances
+                lappend sources {*}$copy_sources
+                lappend instances {*}$copy_instances
+                lappend vectors "v(in_$tag)" "i(VIN_$tag)" "v(y_$tag)" "i(VDD_$tag)"
+                if {$partner ne ""} {lappend vectors "i(VINB_$tag)"}
+                lappend tags $tag $direction
+            }
             incr group
         }
     }
@@ -225,12 +257,12 @@ proc decks::held {job} {
         }
         set slew_index 0
         foreach slew $slews {
-            set end [expr {$first_edge + [decks::ramp $slew] + $settle}]
-            lappend load_edges [lmap {tag direction} $tags {list $tag $slew $direction $first_edge $end}]
+            set end [expr {$start + [decks::ramp $slew] + $settle}]
+            lappend load_edges [lmap {tag direction} $tags {list $tag $slew $direction $start $end}]
             foreach {tag direction} $tags {
-                lappend runs "alter @VIN_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd] \]"
+                lappend runs "alter @VIN_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd $start] \]"
                 if {$partner ne ""} {
-                    lappend runs "alter @VINB_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd 1] \]"
+                    lappend runs "alter @VINB_$tag\[pwl\] = \[ [decks::held_points $direction $slew $vdd $start 1] \]"
                 }
             }
             set file held_${index}_$slew_index.txt

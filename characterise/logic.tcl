@@ -100,6 +100,23 @@ proc logic::states {function pins pin {pairs {}}} {
     return $states
 }
 
+# inputs of a side state that an edge of pin to value turns on: the output
+# follows each of them after the edge and does not before it
+proc logic::turned_on {function pins pin partner side value} {
+    set before [dict merge $side [logic::moved $pin $partner [expr {1 - $value}]]]
+    set after [dict merge $side [logic::moved $pin $partner $value]]
+    set found {}
+    dict for {input level} $side {
+        set follows {}
+        foreach values [list $before $after] {
+            set flipped [dict replace $values $input [expr {1 - $level}]]
+            lappend follows [expr {[logic::evaluate $function $pins $values] != [logic::evaluate $function $pins $flipped]}]
+        }
+        if {$follows eq {0 1}} {lappend found $input}
+    }
+    return $found
+}
+
 # values of a driven pin and its partner, if any, for a value of the pin
 proc logic::moved {pin partner value} {
     set values [dict create $pin $value]

@@ -206,6 +206,111 @@ test char-history-4 {a held edge missing fails} -body {
     char::history $group 0 0.0186 rise probe
 } -returnCodes error -result {probe, held: no output rise at 0.0186 ns}
 
+# a group with the moved history too; the slowest of the three serves
+proc three_histories {recent held moved} {
+    set group [histories $recent $held]
+    dict set group moved [list [list [dict create slew 1.86e-11 output rise delay $moved history moved]]]
+    return $group
+}
+
+test char-history-5 {moved slower than held and recent} -body {
+    dict get [char::history [three_histories 50e-12 51e-12 53e-12] 0 0.0186 rise probe] history
+} -result moved
+
+test char-history-6 {held slower than moved} -body {
+    dict get [char::history [three_histories 50e-12 53e-12 51e-12] 0 0.0186 rise probe] history
+} -result held
+
+test char-history-7 {recent slower than moved and held} -body {
+    dict get [char::history [three_histories 53e-12 50e-12 51e-12] 0 0.0186 rise probe] history
+} -result recent
+
+test char-history-8 {moved equal to held keeps the held edge} -body {
+    dict get [char::history [three_histories 50e-12 52e-12 52e-12] 0 0.0186 rise probe] history
+} -result held
+
+test char-history-9 {a moved edge missing fails} -body {
+    set group [three_histories 50e-12 51e-12 53e-12]
+    dict set group moved [list [list [dict create slew 1.86e-11 output fall delay 1e-12]]]
+    char::history $group 0 0.0186 rise probe
+} -returnCodes error -result {probe, moved: no output rise at 0.0186 ns}
+
+# data inputs that an edge turns on: the output follows them after the
+# edge and not before
+test char-moved-1 {a mux2 select rise turns on A1, its fall A0} -body {
+    set function {(!S*A0)+(S*A1)}
+    list [logic::turned_on $function {A0 A1 S} S "" {A0 1 A1 0} 1] \
+        [logic::turned_on $function {A0 A1 S} S "" {A0 1 A1 0} 0]
+} -result {A1 A0}
+
+test char-moved-2 {the csmux select turns on the data input of its branch, S_N moving with it} -body {
+    set function {!((S_N*A0)+(S*A1))}
+    list [logic::turned_on $function {A0 A1 S S_N} S S_N {A0 0 A1 1} 1] \
+        [logic::turned_on $function {A0 A1 S S_N} S S_N {A0 0 A1 1} 0]
+} -result {A1 A0}
+
+test char-moved-3 {a data edge with both data low turns on the select} -body {
+    list [logic::turned_on {(!S*A0)+(S*A1)} {A0 A1 S} A0 "" {A1 0 S 0} 1] \
+        [logic::turned_on {(!S*A0)+(S*A1)} {A0 A1 S} A0 "" {A1 1 S 0} 1]
+} -result {S {}}
+
+test char-moved-4 {csmux: the select arc moves per state and edge, a data arc moves nothing} -body {
+    set arcs [char::arcs jms_csmux_2]
+    set select [lindex [lsearch -all -inline -index 1 $arcs S] 0]
+    set data [lindex [lsearch -all -inline -index 1 $arcs A0] 0]
+    list [lmap state [dict get $select states] {lindex $state 0}] \
+        [char::moving jms_csmux_2 $select [dict get $select states]] \
+        [char::moving jms_csmux_2 $data [dict get $data states]]
+} -result {{{A0 0 A1 1} {A0 1 A1 0}} {{rise A1 fall A0} {rise A1 fall A0}} {}}
+
+# select pins: a probe cell whose selects are set case by case
+proc select_probe {selects} {
+    dict set ::cells probe_pair [dict create inputs {A0 A1 S S_N} outputs {XN} \
+        function {XN {!((S_N*A0)+(S*A1))}} pairs {S S_N} max_capacitance 0.3 selects $selects]
+}
+
+test char-moved-5 {a select pin whose edge turns on no data input stops with the state named} -body {
+    select_probe {A0}
+    set arc [lindex [lsearch -all -inline -index 1 [char::arcs probe_pair] A0] 0]
+    char::moving probe_pair $arc [dict get $arc states]
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: a fall of select A0 turns on no data input in state A1=0_S=0_S_N=1}
+
+test char-moved-6 {a select naming a partner stops with the cell named} -body {
+    select_probe {S_N}
+    char::selects probe_pair
+} -cleanup {dict unset ::cells probe_pair} -returnCodes error \
+    -result {characterise: probe_pair: select S_N is no input that has arcs of its own}
+
+test char-moved-7 {a select naming the output stops before the characteriser writes a deck} -body {
+    select_probe {XN}
+    set work [file join $folder select_work]
+    list [catch {char::main [list -cells probe_pair -corners typ_1p20V_25C -work $work \
+        -out [file join $folder select_out]]} message] $message [file exists $work]
+} -cleanup {dict unset ::cells probe_pair} \
+    -result {1 {characterise: probe_pair: select XN is no input that has arcs of its own} 0}
+
+# the held deck of a select arc: beside each held copy a moved one, whose
+# data input moves on the fastest slew and ends 0.9 ns before the select
+# ramp, which every copy then starts at that time
+test char-moved-8 {held deck of a select arc: moved copies, data sources and edge times} -body {
+    set arc [lindex [char::arcs jms_csmux_2] 2]
+    set states [dict get $arc states]
+    set job [dict create title probe model mos_tt temp 25 vdd 1.2 netlist probe.spice cell jms_csmux_2 \
+        ports {XN A0 A1 S S_N VDD VSS} pin S partner S_N output XN \
+        groups [lmap state $states {lindex $state 0}] \
+        slews {1.86e-11 9.66e-11} settles {1e-9 2e-9} loads {0.001 0.3} steps {1e-10 1e-10} \
+        moving [char::moving jms_csmux_2 $arc $states]]
+    lassign [decks::held $job] deck edges vectors
+    set lines [split $deck "\n"]
+    list [lsearch -all -inline -glob $lines XDUT_m*] \
+        [lsearch -all -inline -glob $lines VMV_*] \
+        [lindex [lsearch -inline -glob $lines "VIN_r0 *"] 5] \
+        [lindex [lsearch -inline -glob $lines "VIN_mf1 *"] 5] \
+        [format "%s %.4g %.4g" {*}[lmap index {0 3 4} {lindex $edges 1 0 1 $index}]] \
+        [llength [lindex $edges 1 0]] [llength $vectors]
+} -result {{{XDUT_mr0 y_mr0 0 mv_mr0_A1 in_mr0 inb_mr0 vdd_mr0 0 jms_csmux_2} {XDUT_mr1 y_mr1 hi mv_mr1_A1 in_mr1 inb_mr1 vdd_mr1 0 jms_csmux_2} {XDUT_mf0 y_mf0 mv_mf0_A0 hi in_mf0 inb_mf0 vdd_mf0 0 jms_csmux_2} {XDUT_mf1 y_mf1 mv_mf1_A0 0 in_mf1 inb_mf1 vdd_mf1 0 jms_csmux_2}} {{VMV_mr0_A1 mv_mr0_A1 0 PWL(0 0 2.000000e-10 0 2.310000e-10 1.2)} {VMV_mr1_A1 mv_mr1_A1 0 PWL(0 1.2 2.000000e-10 1.2 2.310000e-10 0)} {VMV_mf0_A0 mv_mf0_A0 0 PWL(0 1.2 2.000000e-10 1.2 2.310000e-10 0)} {VMV_mf1_A0 mv_mf1_A0 0 PWL(0 0 2.000000e-10 0 2.310000e-10 1.2)}} 1.131000e-09 1.131000e-09 {mr0 1.131e-09 3.162e-09} 8 40}
+
 # ngspice seconds: a job's held deck adds to it, a job without one counts alone
 test char-run-1 {seconds of a job and its held deck add up} -body {
     rename run::all saved_all

@@ -270,32 +270,58 @@ quit
     set wrong
 } -result {}
 
-# A listed miss (signoff/pending, miss:characterise:data_settled): A1 falling
-# while S is low couples the floating inner node of the A1 branch below VSS,
-# which neither a recent select edge nor a held select gives, so the next S
-# rise is slower than the table.  The test expects the present miss.
-test second-delay-3 {miss: S to XN rise at the slow corner, 18.6 ps and 1 fF, 3 ns after A1 fell, outside 5% and 2 ps} -body {
+# S to XN rise at the slow corner, 18.6 ps and 1 fF, in the carry-select
+# order: the data input of the branch that the select turns on settles
+# first, on an 18.6 ps edge whose 50% point lies gap ns before that of the
+# select.  Two copies: S rising after A1 fell with A0 high, and the mirror,
+# S falling after A0 fell with A1 high.  Returns the table's cell_rise and
+# the two delays, in ns.
+proc settled_rise {name gap} {
     set table [table_value S cell_rise 0 0 [csmux_cell slow_1p08V_125C] XN]
     set ramp [expr {0.0186e-9 / 0.6}]
-    set measures [run_deck settled "
+    set select [expr {1e-9 + $gap * 1e-9}]
+    set up "PWL(0 0 $select 0 [expr {$select + $ramp}] 1.08 [expr {$select + 4e-9}] 1.08)"
+    set down "PWL(0 1.08 $select 1.08 [expr {$select + $ramp}] 0 [expr {$select + 4e-9}] 0)"
+    set measures [run_deck $name "
 .include [csmux_netlist]
 VDD vdd 0 1.08
 VHI hi 0 1.08
-VA1 a1 0 PWL(0 1.08 1n 1.08 [expr {1e-9 + $ramp}] 0 8n 0)
-VS s 0 PWL(0 0 4n 0 [expr {4e-9 + $ramp}] 1.08 8n 1.08)
-VSN sn 0 PWL(0 1.08 4n 1.08 [expr {4e-9 + $ramp}] 0 8n 0)
-XDUT x hi a1 s sn vdd 0 jms_csmux_2
-CL x 0 1f
+VDATA data 0 PWL(0 1.08 1n 1.08 [expr {1e-9 + $ramp}] 0 [expr {$select + 4e-9}] 0)
+VSU su 0 $up
+VSNU snu 0 $down
+VSD sd 0 $down
+VSND snd 0 $up
+XRU xru hi data su snu vdd 0 jms_csmux_2
+XRD xrd data hi sd snd vdd 0 jms_csmux_2
+CRU xru 0 1f
+CRD xrd 0 1f
 .option reltol=1e-3 chgtol=1e-16 trtol=0.15
 .control
-tran 0.1p 8n 0 5p
-meas tran delay TRIG v(s) VAL=0.54 RISE=1 TARG v(x) VAL=0.54 RISE=1
+tran 0.1p [expr {$select + 4e-9}] 0 5p
+meas tran rise_up TRIG v(su) VAL=0.54 RISE=1 TARG v(xru) VAL=0.54 RISE=1
+meas tran rise_down TRIG v(sd) VAL=0.54 FALL=1 TARG v(xrd) VAL=0.54 RISE=1
 quit
 .endc" mos_ss 125]
-    set simulated [expr {[dict get $measures delay] * 1e9}]
-    puts [format "S to XN rise 3 ns after A1 fell, slow corner: Liberty %.4g ns, second simulation %.4g ns" $table $simulated]
-    expr {abs($table - $simulated) <= max(0.05 * $simulated, 0.002)}
-} -result 0
+    list $table [expr {[dict get $measures rise_up] * 1e9}] [expr {[dict get $measures rise_down] * 1e9}]
+}
+
+# A1 falling while S is low couples the floating inner node of the A1
+# branch below VSS, and the next S rise charges it as well as XN; the
+# table's moved history covers a data input that settled 0.9 ns or more
+# before the select ramp began
+test second-delay-3 {S to XN rise at the slow corner, 18.6 ps and 1 fF, 3 ns after the data input fell, within 5% or 2 ps} -body {
+    lassign [settled_rise settled_3 3] table up down
+    puts [format "S to XN rise 3 ns after the data input fell, slow corner: Liberty %.4g ns, S rising %.4g ns, S falling %.4g ns" \
+        $table $up $down]
+    lmap simulated [list $up $down] {expr {abs($table - $simulated) <= max(0.05 * $simulated, 0.002)}}
+} -result {1 1}
+
+test second-delay-4 {S to XN rise at the slow corner, 18.6 ps and 1 fF, 1 ns after the data input fell, within 5% or 2 ps} -body {
+    lassign [settled_rise settled_1 1] table up down
+    puts [format "S to XN rise 1 ns after the data input fell, slow corner: Liberty %.4g ns, S rising %.4g ns, S falling %.4g ns" \
+        $table $up $down]
+    lmap simulated [list $up $down] {expr {abs($table - $simulated) <= max(0.05 * $simulated, 0.002)}}
+} -result {1 1}
 
 # no internal energy of any corner may be negative
 # A listed miss (signoff/pending, miss:second_energy:csmux_data_fall): the

@@ -88,16 +88,16 @@ library (jms_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.0997831, 0.161868, 0.201212", \
-            "0.129867, 0.191932, 0.231312" \
+            "0.0997855, 0.161845, 0.201126", \
+            "0.129864, 0.191953, 0.231276" \
           );
         }
         cell_fall (delay_jms_mux2_1) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
-            "0.118081, 0.170923, 0.19867", \
-            "0.145768, 0.198589, 0.226314" \
+            "0.118081, 0.170923, 0.198667", \
+            "0.145774, 0.198587, 0.22636" \
           );
         }
       }
@@ -147,16 +147,16 @@ library (jms_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_jms_mux2_2) {
           values ( \
-            "0.1065, 0.17467", \
-            "0.136703, 0.204845", \
-            "0.157458, 0.225611" \
+            "0.106495, 0.174658", \
+            "0.136713, 0.204807", \
+            "0.157464, 0.225624" \
           );
         }
         cell_fall (delay_jms_mux2_2) {
           values ( \
             "0.131285, 0.194065", \
-            "0.159142, 0.221873", \
-            "0.177174, 0.239881" \
+            "0.159143, 0.221893", \
+            "0.177176, 0.239887" \
           );
         }
       }
