@@ -40,7 +40,7 @@ The arcs of a cell follow from its function. For each input pin every state
 of the other inputs that makes the output follow the pin is a side state. A
 scan deck runs every side state of the arc at the first, middle and last input
 transition, each at the lightest, the middle and the heaviest load, and each
-scanned edge takes the slower of its two histories (see below). The state
+scanned edge takes the slowest of its histories (see below). The state
 that is slowest at the middle point is kept, and so is any other state that is
 more than 1% slower than every kept state at another scanned point. Each table
 point then takes the slowest kept state. Liberty carries one timing group per
@@ -49,7 +49,7 @@ On the mux2 pair both data arcs keep both states, because the other data input
 slows the fall at light loads, and the select arc keeps both because its
 states trade places at slow input transitions. On jms_csmux_2 every arc keeps
 one state at every corner. The select arc keeps A0 high and A1 low, and the
-other state comes within 1% of it from a held select.
+other state comes within 1% of it in each history.
 
 The table deck holds one copy of the cell for each kept state. Its seven input
 transitions run as successive edges, a rise and then a fall for each, and the
@@ -72,15 +72,39 @@ rises from a held low and one whose input falls from a held high. Each run
 starts from the DC operating point of the state before the edge, which is
 where leakage leaves the floating nodes, and applies one edge. The deck runs
 once for each load and input transition and changes its sources and loads with
-``alter`` between runs, because a ``reset`` costs more than a short run. At
-each point each kept state takes the slower of its recent and held edges, and
-the state that is then slowest gives the delay, the transition and the energy.
+``alter`` between runs, because a ``reset`` costs more than a short run.
 
-The tables do not cover a data input that settles shortly before a select edge.
-When A1 falls while S is low, its gate couples the floating node of its branch
-below VSS, and the next S rise of jms_csmux_2 is slower than from a held
-select, by more than 5% at the slow corner (second simulation below). This is
-an open item in signoff/pending.
+A select edge has a third history. In the carry-select path the two candidate
+bytes settle first and the carry arrives after them, so the data input of the
+branch that a select edge turns on often moves shortly before that edge. When
+A1 falls while S is low, its gate couples the floating node of its branch
+below VSS, and the next S rise of jms_csmux_2 must charge it back as well as
+XN; A0 does the same for a falling S. characterise/cells.tcl names the select
+pins of each cell with the key ``selects``. For an arc of a select pin the
+held deck holds a second, moved copy beside each held copy, in which each data
+input that the edge turns on (the output follows it after the edge and not
+before) starts at the opposite level. It moves into its level on the fastest
+input transition of the table, and its edge ends 0.9 ns before the select ramp
+begins. The moved copies run in the same runs as the held ones, and the select
+ramp of every copy of that deck begins at the same time. The characteriser
+stops, with the state named, if an edge of a named select pin turns on no data
+input.
+
+At each point each kept state takes the slowest of its histories, and the
+state that is then slowest gives the delay, the transition and the energy.
+The tables therefore cover an edge that follows a recent edge of the same
+pin, an edge after a long hold, and, for a select pin, an edge after the data
+input that it turns on settled 0.9 ns or more before the select ramp began,
+on an edge no faster than the table's fastest input transition. They do not
+cover a data edge that ends less than 0.9 ns before the select ramp begins or
+overlaps it, nor a select edge that shortly precedes a data edge. In the
+scan of the characterisation run at commit 0a39c05, the moved history of the
+jms_csmux_2 select arc was up to 9.4% slower than the held one (slow corner,
+18.6 ps and 1 fF: 43.46 against 39.71 ps), and was slower than or equal to it
+at every scanned point. Where the recent edge was the slowest, at the slowest
+input transition, it led by 0.33 ps at most. Against the Liberty of commit
+c43627c, which had no moved history, the select tables of the mux2 cells moved
+by 1% at most in delay and transition and by 1.7% in energy.
 
 The decks use a tight truncation error (``trtol=0.5``, ``chgtol=1e-16``) with a
 maximum step of 100 ps. The step stays short wherever a node moves and grows
@@ -136,28 +160,33 @@ does the same for one delay and one transition at the lightest load, where
 the table's side state and time step matter most, for the select capacitance
 of jms_csmux_2 in the state that draws more, and for S to XN of jms_csmux_2
 from a held select, where the slower of the two states must match each
-table. The last case runs S to XN at the slow corner 3 ns after A1 fell, the
-open item above, and expects the table to miss it by more than 5% and 2 ps.
-Run at commit d0dae51, the file printed the following.
+table. The last two cases run S to XN rise at the slow corner, 18.6 ps and
+1 fF, 3 ns and 1 ns after the data input of the branch that S turns on fell
+on an 18.6 ps edge (50% to 50%), in both states: S rising after A1 fell, and
+S falling after A0 fell. Each must match the table within 5% or 2 ps.
+Run at commit 0a39c05, the file printed the following.
 
-=================================================================  ========  =================
-Figure (typical unless named)                                      Liberty   Second simulation
-=================================================================  ========  =================
-jms_mux2_1 A0 rise capacitance                                     3.713 fF  3.720 fF
-jms_mux2_1 leakage, all inputs low                                 266.7 pW  282.6 pW
-jms_mux2_1 A0 rise plus fall energy, 96.6 ps, 23.4 fF              18.12 fJ  18.09 fJ
-jms_mux2_1 A1 to X fall, A0 high, 18.6 ps, 1 fF                    95.46 ps  95.48 ps
-jms_mux2_1 S to X rise transition, 18.6 ps, 1 fF                   18.52 ps  18.28 ps
-jms_csmux_2 S rise capacitance, larger state                       7.046 fF  7.057 fF
-jms_csmux_2 S to XN rise, held, 329.4 ps, 1 fF                     86.91 ps  87.00 ps
-jms_csmux_2 S to XN fall, held, 329.4 ps, 1 fF                     69.61 ps  69.97 ps
-jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, 3 ns after A1 fell  39.71 ps  42.83 ps
-=================================================================  ========  =================
+===========================================================================  ========  =================
+Figure (typical unless named)                                                Liberty   Second simulation
+===========================================================================  ========  =================
+jms_mux2_1 A0 rise capacitance                                               3.713 fF  3.720 fF
+jms_mux2_1 leakage, all inputs low                                           266.7 pW  282.6 pW
+jms_mux2_1 A0 rise plus fall energy, 96.6 ps, 23.4 fF                        18.12 fJ  18.09 fJ
+jms_mux2_1 A1 to X fall, A0 high, 18.6 ps, 1 fF                              95.46 ps  95.48 ps
+jms_mux2_1 S to X rise transition, 18.6 ps, 1 fF                             18.46 ps  18.28 ps
+jms_csmux_2 S rise capacitance, larger state                                 7.046 fF  7.057 fF
+jms_csmux_2 S to XN rise, held, 329.4 ps, 1 fF                               89.52 ps  87.00 ps
+jms_csmux_2 S to XN fall, held, 329.4 ps, 1 fF                               71.61 ps  69.97 ps
+jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, S rising 3 ns after A1 fell   43.46 ps  42.83 ps
+jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, S falling 3 ns after A0 fell  43.46 ps  42.59 ps
+jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, S rising 1 ns after A1 fell   43.46 ps  43.43 ps
+jms_csmux_2 S to XN rise, slow, 18.6 ps, 1 fF, S falling 1 ns after A0 fell  43.46 ps  43.18 ps
+===========================================================================  ========  =================
 
 The leakage check uses the schematic netlist, so it differs from the extracted
 one by the parasitics' share only. The tolerances are 10% for capacitance and
 leakage, 15% for energy, 3% for the delay, 5% for the transition, and 5% or
-2 ps for the delays from a held select.
+2 ps for the S to XN delays of jms_csmux_2.
 
 Legal pairs
 -----------
@@ -221,7 +250,7 @@ whole time. A failed measure, a missing data file, an unparsed line or an
 output that never switches stops it with a message that names the cell, the
 arc and the corner.
 
-Run at commit d0dae51 on two cores (``taskset -c 0,1`` and JMS_JOBS=2), the
-three cells took 388 s at three corners, with 676 s of ngspice in all and 46
-to 103 s for each cell and corner. The held decks take about half of it, and
-the same run without them, at commit 47ceb5d, took 190 s.
+Run at commit 0a39c05 on two cores (``taskset -c 0,1`` and JMS_JOBS=2), the
+three cells took 517 s at three corners, with 950 s of ngspice in all and 59
+to 162 s for each cell and corner. The same run took 388 s at commit d0dae51,
+before the moved copies, and 190 s at commit 47ceb5d, without held decks.

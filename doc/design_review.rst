@@ -212,6 +212,8 @@ No.  Failing case                                                Severity   Fix 
 10   S to XN of jms_csmux_2 from a held select ran 5.8% over     high       Held decks from the operating point, slower     second-delay-2; two pending rows
      tables measured after recent edges.                                    edge kept; review found data settling slower
                                                                             still and doubled time.
+11   S to XN rise of jms_csmux_2, slow, 18.6 ps, 1 fF, 1 ns      high       Held decks also move the data input that a      second-delay-3 and
+     after A1 fell, ran 9.4% over the tables.                               select edge turns on; slowest history kept.     second-delay-4 (pass)
 ===  ==========================================================  =========  ==============================================  ================================
 
 Found while building the carry-select bench
