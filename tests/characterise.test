@@ -255,13 +255,13 @@ test char-moved-3 {a data edge with both data low turns on the select} -body {
 } -result {S {}}
 
 test char-moved-4 {csmux: the select arc moves per state and edge, a data arc moves nothing} -body {
-    set arcs [char::arcs jms_csmux_2]
-    set select [lindex [lsearch -all -inline -index 1 $arcs S] 0]
-    set data [lindex [lsearch -all -inline -index 1 $arcs A0] 0]
+    set csmux_arcs [char::arcs jms_csmux_2]
+    set select [lindex [lsearch -all -inline -index 1 $csmux_arcs S] 0]
+    set data_arc [lindex [lsearch -all -inline -index 1 $csmux_arcs A0] 0]
     list [lmap state [dict get $select states] {lindex $state 0}] \
         [char::moving jms_csmux_2 $select [dict get $select states]] \
-        [char::moving jms_csmux_2 $data [dict get $data states]]
-} -result {{{A0 0 A1 1} {A0 1 A1 0}} {{rise A1 fall A0} {rise A1 fall A0}} {}}
+        [char::moving jms_csmux_2 $data_arc [dict get $data_arc states]]
+} -cleanup {unset csmux_arcs select data_arc} -result {{{A0 0 A1 1} {A0 1 A1 0}} {{rise A1 fall A0} {rise A1 fall A0}} {}}
 
 # select pins: a probe cell whose selects are set case by case
 proc select_probe {selects} {
